@@ -1,28 +1,11 @@
 noise: differential output noise of the sample-and-hold, an estimate from .noise at DC switch states
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate
-* from three copies of the network at DC switch states, each with its own bias (the row runs it at 100 C,
-* at both speeds):
-*   A, hold (P2 on): sampler, OTA and CMFB in hold, 1 pF per output; hold_uv is the integrated
-*     differential output noise: OTA stages 1 and 2, CMFB, flip switches and bias.
-*   B, track (P1E on): the bottom plates at VCMX through their switches and the top plates held at low
-*     impedance from a 50 ohm driver on VCM. The bootstrapped switch has no DC on-state (its gate is
-*     boosted by a capacitor), so the flip switch (P2 on) stands in as the top plates' path; the sampled
-*     noise charge, kT(Cs + Cp), does not depend on that path's resistance. The OTA is in its track
-*     state (outputs shorted, P1), as it is when P1E opens. The integrated noise of V(XP) - V(XN) is the
-*     noise frozen on the bottom plates.
-*   C, as B with P1E open: an AC drive on the top plates gives beta = Cs / (Cs + Cp) at 1 MHz.
-*   Both integrals run from 1 kHz to 10 GHz. Above about 10 GHz the models' terminal series resistances
-*   give white noise that no capacitance of the schematic filters (a run to 1 THz doubled the track term,
-*   to 182 uV at tt 100 C), while P1E's fall (about 0.1 ns) bounds the band that the sampling captures.
-*   track_uv = rms(XP - XN) in B / beta, the noise charge left on XP, XN referred to the output over
-*   beta Cs (design-review finding R1); out_uv = sqrt(track_uv^2 + hold_uv^2).
-* Nodes that only capacitors hold at DC get bench-only, noiseless DC paths through 1e12 H (over 1 Tohm
-* above 0.2 Hz; a 1 Tohm resistor carries less than ngspice's abstol and is ignored) to the level their
-* switches give (finding R5): XP, XN to VCMX where P1E is open; VCTL2 to VCB2 + (output CM - VCM) and VCTL1
-* to VCB1 + (stage-1 CM - VR1), the charge balance of the switched-capacitor CMFB. The deck prints the
-* operating point and prints no figure when X is more than 50 mV off VCMX or an output common mode is
-* more than 50 mV off VCM.
-* Run with: signoff sim signoff/boxhold.toml noise --corner tt
+* hold (A): the OTA, CMFB and flipped sampler in hold; hold_uv is the integrated output noise.
+* track (B): bottom plates on, top plates held by the flip switches from the 50 ohm driver (the
+* bootswitch has no DC on-state); the sampled term is the noise charge on XP, XN over Cs, that is
+* v(X)/beta - v(TP), which stays within kT/C however wide the band.
+* beta (C): as B with P1E open, an AC drive on the top plates.
+* X and VCTL have no DC path at these switch states and get bench-only 1e12 H paths to the level that
+* their switches give; the figures are withheld if the operating point is more than 50 mV off.
 .param speed=1
 .param vdrv={4/9*vdd}
 
@@ -31,7 +14,7 @@ VSS vss 0 0
 Vspd spds 0 {speed*vdd}
 Rspd spds speed 1k
 
-* ---- A: hold. Clocks P1 P1B P1E P1EB P2 P2B = 0 1 0 1 1 0.
+* hold
 xba vdd vss speed iba vcma vcmxa bias
 Vina ina_s 0 {vdrv} ac 0.5
 Vinb_a inb_s 0 {vdrv} ac -0.5
@@ -42,7 +25,6 @@ xoa vdd vss xpa xna outpa outna o1pa o1na vctl1a vctl2a vcb1a vcb2a vr1a iba vss
 xca vdd vss outpa outna o1pa o1na vcma vr1a vcb1a vcb2a vctl1a vctl2a vss vdd vdd vss cmfb
 Cla outpa 0 1p
 Cln outna 0 1p
-* The top's estimated wire loads (blocks/boxhold.spice) on the nets that join these cells there.
 Cwxpa xpa 0 15f
 Cwxna xna 0 15f
 Cwopa outpa 0 40f
@@ -56,8 +38,7 @@ Lc2a c2a vctl2a 1e12
 Bc1a c1a 0 V = v(vcb1a) + (v(o1pa) + v(o1na)) / 2 - v(vr1a)
 Lc1a c1a vctl1a 1e12
 
-* ---- B: track with P1E on. Sampler P1 P1B P1E P1EB P2 P2B = 0 1 1 0 1 0 (flip switches as the top
-* plates' path to the driver); OTA and CMFB in track (P1 on, P2 off).
+* track at the sampling instant
 xbb vdd vss speed ibb vcmb vcmxb bias
 Vdpb dpb_s 0 {vdrv} ac 0.5
 Vdnb dnb_s 0 {vdrv} ac -0.5
@@ -78,8 +59,11 @@ Bc2b c2b 0 V = v(vcb2b) + (v(oapb) + v(oanb)) / 2 - v(vcmb)
 Lc2b c2b vctl2b 1e12
 Bc1b c1b 0 V = v(vcb1b) + (v(o1pb) + v(o1nb)) / 2 - v(vr1b)
 Lc1b c1b vctl1b 1e12
+Eqx qx 0 xpb xnb 1
+Eqt qt qx xsb.tpp xsb.tpn -1
+Rqt qt 0 1e12
 
-* ---- C: as B with P1E open (P1 P1B P1E P1EB P2 P2B = 0 1 0 1 1 0 on the sampler), for beta.
+* beta
 xbc vdd vss speed ibc vcmc vcmxc bias
 Vdpc dpc_s 0 {vdrv} ac 0.5
 Vdnc dnc_s 0 {vdrv} ac -0.5
@@ -105,26 +89,32 @@ Lc1c c1c vctl1c 1e12
 
 .control
 op
-let op_xa_mv = 1000 * (abs(v(xpa) - v(vcmxa)) + abs(v(xna) - v(vcmxa)) + abs(abs(v(xpa) - v(vcmxa)) - abs(v(xna) - v(vcmxa)))) / 2
-let op_xb_mv = 1000 * (abs(v(xpb) - v(vcmxb)) + abs(v(xnb) - v(vcmxb)) + abs(abs(v(xpb) - v(vcmxb)) - abs(v(xnb) - v(vcmxb)))) / 2
-let op_xc_mv = 1000 * (abs(v(xpc) - v(vcmxc)) + abs(v(xnc) - v(vcmxc)) + abs(abs(v(xpc) - v(vcmxc)) - abs(v(xnc) - v(vcmxc)))) / 2
+let op_xa_mv = 1000 * max(abs(v(xpa) - v(vcmxa)), abs(v(xna) - v(vcmxa)))
+let op_xb_mv = 1000 * max(abs(v(xpb) - v(vcmxb)), abs(v(xnb) - v(vcmxb)))
+let op_xc_mv = 1000 * max(abs(v(xpc) - v(vcmxc)), abs(v(xnc) - v(vcmxc)))
 let op_outa_mv = 1000 * abs((v(outpa) + v(outna)) / 2 - v(vcma))
 let op_outb_mv = 1000 * abs((v(oapb) + v(oanb)) / 2 - v(vcmb))
 let op_outc_mv = 1000 * abs((v(oapc) + v(oanc)) / 2 - v(vcmc))
-let op_diff_a_mv = 1000 * (v(outpa) - v(outna))
-print op_xa_mv op_xb_mv op_xc_mv op_outa_mv op_outb_mv op_outc_mv op_diff_a_mv
+print op_xa_mv op_xb_mv op_xc_mv op_outa_mv op_outb_mv op_outc_mv
 let op_off = (op_xa_mv gt 50) + (op_xb_mv gt 50) + (op_xc_mv gt 50) + (op_outa_mv gt 50) + (op_outb_mv gt 50) + (op_outc_mv gt 50)
 if op_off > 0
   echo "noise: the operating point is more than 50 mV off (X from VCMX or an output CM from VCM): no figure"
   quit 1
 end
+
 ac lin 1 1e6 1e6
 let beta = mag(v(xpc) - v(xnc)) / mag(v(dpc) - v(dnc))
+let gain_x = 1 / beta
+alter @eqx[gain] = gain_x
 set acplot = $curplot
-noise v(xpb,xnb) vdpb dec 20 1e3 1e10
-let track_uv = 1e6 * onoise_total / {$acplot}.beta
+
+noise v(qt) vdpb dec 20 1e3 1e10 1
+print all > noise_track.txt
+let track_uv = 1e6 * onoise_total
 set trackplot = $curplot
-noise v(outpa,outna) vina dec 20 1e3 1e10
+
+noise v(outpa,outna) vina dec 20 1e3 1e10 1
+print all > noise_hold.txt
 let hold_uv = 1e6 * onoise_total
 let out_uv = sqrt(hold_uv^2 + {$trackplot}.track_uv^2)
 let beta = {$acplot}.beta
