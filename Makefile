@@ -9,7 +9,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build
+.PHONY: check test demo cases pending probes build crossings
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -36,3 +36,14 @@ cases:
 
 pending:
 	@cat signoff/pending
+
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSS_BENCHES := switches loop startup clocks noise stress track_hold
+
+# each block's shortest bench at the corners that the ranges allow and the five leave out
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	  grep -E "^row|error|rror" build/crossings/$$bench.$$corner.txt || { echo "$$bench $$corner: no row"; status=1; }; \
+	done; done; exit $$status
