@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# run.tcl: the tests of tools/spectrum.tcl, on the records in tests/cases/ (written by
-# tests/cases/make_cases.tcl). Each test runs the routine as the benches do and checks its figures
-# against the answer the record was built with. Prints one line per test and "N passed, N failed";
-# exits 1 on any failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root tools spectrum.tcl]
@@ -123,6 +119,37 @@ lassign [probes probes_bad] code out text
 check probes_refuses_port_mismatch [expr {$code != 0 && $text eq ""}] "exit $code: $out"
 set code [catch {exec tclsh [file join $root tools stress_probes.tcl] [file join $root tests cases no_such_tree] 2>@1} out]
 check probes_refuses_missing_tree [expr {$code != 0}] $out
+
+proc noise_split {label record args} {
+    global root cases
+    set code [catch {exec tclsh [file join $root tools noise_split.tcl] $label [file join $cases $record] {*}$args 2>@1} output]
+    set lines [list]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {lappend lines $name $value}
+    }
+    return [list [expr {$code ? 1 : 0}] $lines $output]
+}
+
+# Noise split: a transistor, a kit resistor in two parts and a bench resistor, in both orders; each
+# device's own terms are summed in power, and the noise-source lines are not counted again.
+foreach record {noise_split_known.txt noise_split_reversed.txt} {
+    lassign [noise_split hold $record 3] code lines out
+    check "noise_split_order_$record" [expr {$code == 0 && [lsort -unique [dict keys $lines]] eq [lsort {hold_xa_xr1_uv hold_xa_xm1_uv hold_rsrc_uv}]
+        && [lindex $lines 0] eq "hold_xa_xr1_uv" && [lindex $lines 2] eq "hold_xa_xm1_uv" && [lindex $lines 4] eq "hold_rsrc_uv"}] $out
+    check "noise_split_values_$record" [expr {$code == 0 && abs([dict get $lines hold_xa_xr1_uv] - 50.0) < 0.01
+        && abs([dict get $lines hold_xa_xm1_uv] - 30.0) < 0.01 && abs([dict get $lines hold_rsrc_uv] - 10.0) < 0.01}] $out
+}
+lassign [noise_split track noise_split_known.txt 1] code lines out
+check noise_split_count [expr {$code == 0 && [dict size $lines] == 1 && [dict exists $lines track_xa_xr1_uv]}] $out
+foreach {name record} {
+    wrong_total noise_split_wrong_total.txt
+    garbled noise_split_garbled.txt
+    no_total noise_split_no_total.txt
+    missing no_such_noise.txt
+} {
+    lassign [noise_split hold $record] code lines out
+    check "noise_split_refuses_$name" [expr {$code != 0 && [llength $lines] == 0}] "exit $code: $out"
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]
