@@ -1,11 +1,3 @@
-# boxhold: build and check.
-#   make check   what CI runs: the spectrum routine's tests, then signoff run on every configuration
-#   make demo    the whole circuit at 20 MS/s at the typical corner, printing its figures
-#   make test    the spectrum routine's tests alone
-#   make cases   writes the spectrum tests' records again (tests/cases/make_cases.tcl)
-#   make probes  writes the stress bench's probe list again from the netlists (tools/stress_probes.tcl)
-#   make build   everything generated from source (the probes), before the checks
-
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
