@@ -5,11 +5,12 @@
 #   make cases   writes the spectrum tests' records again (tests/cases/make_cases.tcl)
 #   make probes  writes the stress bench's probe list again from the netlists (tools/stress_probes.tcl)
 #   make build   everything generated from source (the probes), before the checks
+#   make layout  draws the sampler in Magic (build/layout/sampler.gds) and renders doc/layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build
+.PHONY: check test demo cases pending probes build layout
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -30,6 +31,12 @@ build: probes
 
 probes:
 	tclsh tools/stress_probes.tcl
+
+layout: build/layout/sampler.gds
+	klayout -zz -r layout/png.py
+
+build/layout/sampler.gds: layout/sampler.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl </dev/null
 
 cases:
 	tclsh tests/cases/make_cases.tcl
