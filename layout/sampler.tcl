@@ -131,11 +131,17 @@ proc draw_tracks {{labels 0}} {
     }
 }
 
-# half width of a device's guard ring
-proc ring_half {type W l nf} {
-    set cell [magic::gencell_makecell sky130::$type w [expr {double($W) / $nf}] l $l nf $nf \
-        guard 1 topc 1 botc 1]
-    return [expr {[lindex [cellname list property $cell FIXED_BBOX] 2] * 0.005}]
+# the generator's cell for a device; the guard ring's metal1 faces the channel
+proc device {type W l nf side} {
+    set near [expr {$side > 0}]
+    return [magic::gencell_makecell sky130::$type w [expr {double($W) / $nf}] l $l nf $nf \
+        guard 1 topc 1 botc 1 viagt [expr {100 * $near}] viagb [expr {100 * !$near}]]
+}
+
+# half width and half height of a device's guard ring (centre lines)
+proc ring {cell} {
+    lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [list [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
 }
 
 # first centre at or right of x whose drops (drain, gate, source, bulk) clear those already drawn
@@ -160,15 +166,18 @@ proc free_x {x half side y_near nets} {
 }
 
 # a row of devices from x, each clear of the drops already drawn; returns the row's right end
+# and its depth
 proc row {x y_near side devices} {
     global gap
+    set depth 0
     foreach {name type W l nf nets} $devices {
-        set half [ring_half $type $W $l $nf]
+        lassign [ring [device $type $W $l $nf $side]] half height
         set x [free_x [expr {$x + $half}] $half $side $y_near $nets]
         mos $name $type $W $l $nf $x $y_near $side $nets
         set x [expr {$x + $half + $gap}]
+        set depth [expr {max($depth, 2 * $height)}]
     }
-    return [expr {$x - $gap}]
+    return [list [expr {$x - $gap}] $depth]
 }
 
 # transistors from the kit's generator; side 1 has the channel above the device, -1 below.
@@ -176,19 +185,8 @@ proc row {x y_near side devices} {
 proc mos {name type W l nf x y_near side nets} {
     lassign $nets nd ng ns nb
     set w [expr {double($W) / $nf}]
-    set interleave [expr {$nf > 1 && $l < 0.26}]
-    set near_top [expr {$side > 0}]
-    set params [list w $w l $l nf $nf guard 1]
-    lappend params topc 1 botc 1
-    if {$near_top} {
-        lappend params viagt 100 viagb 0
-    } else {
-        lappend params viagt 0 viagb 100
-    }
-    set cell [magic::gencell_makecell sky130::$type {*}$params]
-    lassign [cellname list property $cell FIXED_BBOX] rx1 ry1 rx2 ry2
-    set ring_x [expr {$rx2 * 0.005}]
-    set ring_y [expr {$ry2 * 0.005}]
+    set cell [device $type $W $l $nf $side]
+    lassign [ring $cell] ring_x ring_y
     set y [expr {$y_near - $side * $ring_y}]
 
     at $x $y $x $y
@@ -229,7 +227,6 @@ proc mos {name type W l nf x y_near side nets} {
         column_via $cx [expr {$j % 2 == 0 ? $yd : $ys}]
     }
     set last_d [expr {$x + (2 * ($nf / 2) - $nf / 2.0) * $p}]
-    set last_s [expr {$x + (2 * (($nf - 1) / 2) + 1 - $nf / 2.0) * $p}]
     set first_s [expr {$x + (1 - $nf / 2.0) * $p}]
     rect m2 [expr {$xd - 0.13}] [expr {$yd - $height / 2}] [expr {$last_d + 0.13}] [expr {$yd + $height / 2}]
     rect m2 [expr {$first_s - 0.13}] [expr {$ys - $height / 2}] [expr {$xs + 0.13}] [expr {$ys + $height / 2}]
@@ -238,7 +235,6 @@ proc mos {name type W l nf x y_near side nets} {
 
     # bulk from the near corner of the guard ring
     drop $nb [expr {$x - $ring_x}] [expr {$y + $side * $ring_y}]
-    return [list [expr {$x - $ring_x}] [expr {$y - $ring_y}] [expr {$x + $ring_x}] [expr {$y + $ring_y}]]
 }
 
 # deep n-well around a box of isolated devices, its ring tied to VDD from the channel side
@@ -279,7 +275,7 @@ set prow [expr {$channel_top + 1.0}]
 set gap 2.0
 
 # substrate NMOS, bulk at VSS
-set x [row 2.0 $nrow 1 {
+lassign [row 2.0 $nrow 1 {
     XM19  sky130_fd_pr__nfet_01v8     0.42 0.15 1 {nx p1n VSS VSS}
     XM18  sky130_fd_pr__nfet_01v8     0.42 0.15 1 {x md nx VSS}
     XMNI  sky130_fd_pr__nfet_01v8     0.5  0.15 1 {p1n P1 VSS VSS}
@@ -289,29 +285,27 @@ set x [row 2.0 $nrow 1 {
     XM11  sky130_fd_pr__nfet_01v8     4    0.15 1 {gd2 md bot VSS}
     XM9   sky130_fd_pr__nfet_01v8_lvt 0.42 0.5  1 {ng P1 bot VSS}
     XMD   sky130_fd_pr__nfet_01v8     12   0.15 2 {bot md VSS VSS}
-}]
+}] x
 
 # the cascode in its own p-well at gd
 set margin 1.8
 set left [expr {$x + 2.0}]
-set x [row [expr {$left + $margin}] $nrow 1 {
+lassign [row [expr {$left + $margin}] $nrow 1 {
     XM7   sky130_fd_pr__nfet_01v8     8    0.5  2 {g VDD gd gd}
-}]
-set bottom [expr {$nrow - 2 * [lindex [cellname list property [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 2 guard 1 topc 1 botc 1] FIXED_BBOX] 3] * 0.005}]
-deep_well $left [expr {$bottom - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
+}] x depth
+deep_well $left [expr {$nrow - $depth - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
 
 # main switch and well lift in one p-well at bot
 set left [expr {$x + $margin + 6.5}]
-set x [row [expr {$left + $margin}] $nrow 1 {
+lassign [row [expr {$left + $margin}] $nrow 1 {
     XMB   sky130_fd_pr__nfet_01v8_lvt 0.42 0.5  1 {bot g IN bot}
     XMS   sky130_fd_pr__nfet_01v8_lvt 36   0.15 6 {IN g OUT bot}
-}]
-set bottom [expr {$nrow - 2 * [lindex [cellname list property [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 6 l 0.15 nf 6 guard 1 topc 1 botc 1] FIXED_BBOX] 3] * 0.005}]
-deep_well $left [expr {$bottom - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
+}] x depth
+deep_well $left [expr {$nrow - $depth - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
 set right [expr {$x + $margin + 1.0}]
 
 # PMOS, n-wells at VDD, then the three on ct
-set x [row 2.0 $prow -1 {
+row 2.0 $prow -1 {
     XMPI  sky130_fd_pr__pfet_01v8     1    0.15 1 {p1n P1 VDD VDD}
     XMP18 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x p1n VDD VDD}
     XMP19 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x md VDD VDD}
@@ -321,7 +315,7 @@ set x [row 2.0 $prow -1 {
     XMP12b sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {ng g ct ct}
     XMPRE sky130_fd_pr__pfet_01v8_lvt 4    0.35 1 {VDD g ct ct}
     XMT   sky130_fd_pr__pfet_01v8_lvt 16   0.35 4 {g ng ct ct}
-}]
+}
 
 # bootstrap capacitors, ct on capm, and the p1n load
 set cap_y [expr {$prow + 7.0 + 10.2}]
@@ -363,8 +357,8 @@ foreach {name x nets} [list \
         XMBN $spacing {VCMX P1E XN VCMX}] {
     mos $name sky130_fd_pr__nfet_01v8_lvt 80 0.25 8 $x $nrow 1 $nets
 }
-set half [ring_half sky130_fd_pr__nfet_01v8_lvt 80 0.25 8]
-set depth [expr {2 * [lindex [cellname list property [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 10 l 0.25 nf 8 guard 1 topc 1 botc 1] FIXED_BBOX] 3] * 0.005}]
+lassign [ring [device sky130_fd_pr__nfet_01v8_lvt 80 0.25 8 1]] half height
+set depth [expr {2 * $height}]
 deep_well [expr {-$spacing - $half - $margin}] [expr {$nrow - $depth - $margin}] \
     [expr {$spacing + $half + $margin}] [expr {$nrow + $margin}] 1
 
@@ -501,4 +495,4 @@ label_on TPN m3 50.0 $track(TPN) 0.4
 
 select top cell
 gds write $out/sampler.gds
-puts "sampler size [box width] x [box height] (internal units)"
+puts [format "sampler %.2f x %.2f um" [expr {[box width] * 0.005}] [expr {[box height] * 0.005}]]
