@@ -264,13 +264,13 @@ proc mim {name size x y {mirror 0}} {
     return [list [expr {$h - 0.195}] [expr {$x + $sign * ($h + 1.4)}] [expr {$h + 0.2}]]
 }
 
-# ---------------------------------------------------------------- bootswitch
+# bootswitch
 
 cellname create bootswitch
 load bootswitch
 reset_channel
 
-set nrow [expr {-1.0}]
+set nrow -1.0
 set prow [expr {$channel_top + 1.0}]
 set gap 2.0
 
@@ -334,7 +334,7 @@ foreach net {VDD VSS P1 IN OUT} {
 draw_tracks 1
 set boot_width $right
 
-# ---------------------------------------------------------------- sampler
+# sampler
 
 cellname create sampler
 load sampler
