@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings
+.PHONY: check test demo cases pending probes build crossings layout layout-png
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -18,10 +18,18 @@ demo:
 	$(SIGNOFF) sim signoff/boxhold.toml track_hold --corner tt
 	$(SIGNOFF) sim signoff/boxhold.toml sfdr_20m --corner tt
 
-build: probes
+build: probes layout
 
 probes:
 	tclsh tools/stress_probes.tcl
+
+layout: build/layout/sampler.gds
+
+layout-png: layout
+	klayout -zz -r layout/png.py
+
+build/layout/sampler.gds: layout/sampler.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl </dev/null
 
 cases:
 	tclsh tests/cases/make_cases.tcl
