@@ -21,7 +21,7 @@ demo:
 build: probes layout
 
 probes:
-	tclsh tools/stress_probes.tcl
+	tclsh tools/stress_probes.tcl -drawn
 
 layout: build/layout/sampler.gds
 

@@ -89,12 +89,12 @@ foreach {name record args} {
 # an inner net of the sampler, a clock on an inner net of the top, an NMOS well on an inner node, a PMOS
 # n-well on its source, a cap, a continuation line and an inline comment. Each run is on a copy in a
 # temporary folder, where the generator writes benches/stress_probes.spi.
-proc probes {case} {
+proc probes {case args} {
     global root
     set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] "boxhold_probes_[pid]_$case"]
     file delete -force $work
     file copy [file join $root tests cases $case] $work
-    set code [catch {exec tclsh [file join $root tools stress_probes.tcl] $work 2>@1} output]
+    set code [catch {exec tclsh [file join $root tools stress_probes.tcl] {*}$args $work 2>@1} output]
     set text ""
     set written [file join $work benches stress_probes.spi]
     if {[file exists $written]} {
@@ -115,6 +115,12 @@ check probes_inner_nets [expr {[string first {abs(v(xdut.xsamp.xa.g) - v(inp))} 
 check probes_junctions [expr {[string first {(v(xdut.xsamp.xa.bot) - v(inp)) * win} $text] >= 0
     && [string first {(v(xdut.xsamp.xa.g) - v(xdut.xsamp.xa.ct)) * win} $text] >= 0
     && [string first {(v(xdut.xsamp.xa.ct) - v(xdut.xsamp.xa.ct))} $text] < 0}] "junction lines missing or wrong"
+lassign [probes probes -drawn] code out text
+check probes_drawn_names [expr {$code == 0 && [string first {v(xdut.xsamp.xa_g)} $text] >= 0
+    && [string first {xdut.xsamp.xa.g} $text] < 0
+    && [string first {abs(v(xdut.xsamp.midp) - v(xdut.xsamp.xa_g))} $text] >= 0}] "generated: [string range $text 0 400]"
+check probes_wells [expr {[regexp {deep_nwell: v\(vdd\) over v\(xdut\.xsamp\.xa_bot\)} $text]
+    && [string first {print nwell_v} $text] >= 0}] "well lines missing"
 lassign [probes probes_bad] code out text
 check probes_refuses_port_mismatch [expr {$code != 0 && $text eq ""}] "exit $code: $out"
 set code [catch {exec tclsh [file join $root tools stress_probes.tcl] [file join $root tests cases no_such_tree] 2>@1} out]
