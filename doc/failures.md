@@ -114,6 +114,13 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   switches alone on a MIM cap gave kT/C within 10 %. Fix: both noise integrals stop at 10 GHz, above the
   band that P1E's fall (about 0.1 ns) lets the sampling capture; the track term then reads about 86 uV.
 
+- **The track term still grew with the band after the 10 GHz cut, and barely followed Cs.** With Cs
+  raised from 2 to 3 pF the track term fell only from 86 to 81 uV (tt, 100 C); integrated to 1, 3, 10
+  and 30 GHz it read 29, 47, 81 and 108 uV. Cause: the bench read the voltage on XP - XN. Above the
+  track bandwidth Cs is a short, and the top-plate path (driver and flip switch) and the bottom-plate
+  switches form a resistive divider, so v(X) carries white noise that never becomes charge on Cs. Fix:
+  the track term is the noise of v(X)/beta - v(TP), which is the sampled charge on the bottom plates
+  over Cs, as the design review defines it. It converges: 48, 55 and 57 uV at 1, 10 and 30 GHz.
 - **The loop and noise benches first left out the top's wire loads.** They instantiate the cells
   directly, so the estimated 15 fF on XP, XN and 40 fF on each output (blocks/boxhold.spice) were missing
   and both figures were slightly optimistic. Fix: the same capacitors on the same nets in both benches;
