@@ -102,6 +102,27 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   100 uV at Cc 2.5 pF; and the output noise is kT/C-like (same at both speeds): more stage-2 current
   alone raised it (198 to 212 uV). Estimate for 150 uV: Cc about 6 pF, a 0.8 mA tail and about 2 mA in
   stage 2 (about 3 mA at tt, the supply limit), with the CMFB caps scaled with it. Open.
+- **The stage-2 NMOS loads were the largest noise term (84.5 uV each at tt, 100 C).** Cause: the kit's
+  standard NMOS in strong inversion has a thermal-noise factor of 3 to 4.5 at 100 C (low-Vt NMOS about
+  1.9, low-Vt PMOS about 1.0), and the loads ran at a higher gm than the driver. Fix: low-Vt NMOS loads
+  with about 0.15 V of poly degeneration: about 22 uV each.
+- **Cc returned to the PMOS-cascode source gave 269 uV and 36 deg.** The OTA's gain flattened at gm1/gm5
+  (about 1.3) above gm5/Cc, so the loop gain stayed near 1 up to the second pole; the cascode's 1/gm5 is
+  comparable to 1/gm1. Fix: plain Miller with a nulling resistor.
+- **A cascoded stage-1 tail alone left the stage-1 CM loop negative.** The OTA's own common-mode loop
+  (tail conductance, stage-1 CM resistance, stage-2 CM gain, beta) was about 5, against 1 needed. Fix:
+  stage 2 as a PMOS pair whose tail the output CM loop drives, so the stage-1 common mode barely reaches
+  the outputs, and 0.15 to 0.2 V across the tail's bottom device.
+- **Tail cascode gate and stage-2 tail margin taken from IB through resistors.** Their margin fell to a
+  quarter at 5 MS/s, the bottom devices entered triode and the CM loop's sign flipped. Fix: the tail
+  cascode gate from a 5/11 VDD divider tap, the stage-2 margin from a quarter-width driver finger.
+- **Output loop on the stage-2 loads with a PMOS tail put the output CM 30 to 60 mV low.** Cause: the
+  low-Vt tail's output conductance (0.27 V across it, 0.68 V across its replica diode). Fix: the output
+  loop drives the tail instead.
+- **NMOS cascode in triode at ss 100 C** (DC gain 48 dB, UGF 65 MHz) once the stage-2 tail's margin
+  pulled the stage-1 outputs low. Fix: NMOS cascode 80 um and a smaller margin in the VR1 replica.
+- **Two signoff runs at once in one work tree returned the old design's figures.** Both write the same
+  build folder. Fix: one run at a time per tree.
 - **ngspice's per-device entries in the integrated noise plot summed to 28 mV against a 198 uV total.**
   Fix: integrate each device's density from the spectral plot instead.
 
