@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings layout layout-png
+.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -47,3 +47,9 @@ crossings:
 	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
 	  grep -E "^row|error|rror" build/crossings/$$bench.$$corner.txt || { echo "$$bench $$corner: no row"; status=1; }; \
 	done; done; exit $$status
+
+# SFDR at 20 MS/s against the input common mode, over the driver's allowed +-50 mV
+cm-sweep: build
+	@mkdir -p build/cm_sweep
+	$(SIGNOFF) sim signoff/boxhold.toml sfdr_20m --corner tt --at cmoff=-0.05,-0.025,0,0.025,0.05 > build/cm_sweep/sfdr_20m.txt 2>&1
+	@grep -E "^sfdr_20m" build/cm_sweep/sfdr_20m.txt | sed -E 's/^sfdr_20m tt (cmoff=[-0-9.e]+):.*(sfdr_db=[0-9.]+).*/\1 \2/'
