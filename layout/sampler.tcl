@@ -63,7 +63,7 @@ proc label_on {text layer x y {size 0.3}} {
 # channel: one horizontal metal3 track a net, joined by metal2 drops
 
 set pitch 0.8
-set channel {VSS VCMX P1E XP XN IN OUT bot g gd gd2 md n1 nx x p1n P1 ng ct OUTX P2 P2B P1EB VDD}
+set channel {VSS P1 P1E IN OUT bot g ng gd VCMX nx XP gd2 XN n1 OUTX md P2 p1n P2B x P1EB ct VDD}
 set i 0
 foreach net $channel {
     set track($net) [expr {$i * $pitch}]
@@ -118,6 +118,28 @@ proc riser {net x y {width 0.6}} {
     reach $net $x
 }
 
+# A track left free between two drawn ones becomes a shield on rail, strapped at x; the bootswitch's
+# logic nodes are weak, and clock edges on a neighbouring track push them past the rails.
+proc shield {rail x} {
+    global channel span track pitch
+    set top $track($rail)
+    for {set i 1} {$i < [llength $channel] - 1} {incr i} {
+        set below [lindex $channel [expr {$i - 1}]]
+        set above [lindex $channel [expr {$i + 1}]]
+        if {[info exists span([lindex $channel $i])] || ![info exists span($below)] || ![info exists span($above)]} {
+            continue
+        }
+        set end [expr {max([lindex $span($below) 1], [lindex $span($above) 1])}]
+        set y [expr {$i * $pitch}]
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$end + 0.6}] [expr {$y + 0.2}]
+        stack $x $y 2 3
+        set top [expr {max($top, $y)}]
+    }
+    rect m2 [expr {$x - 0.13}] $track($rail) [expr {$x + 0.13}] $top
+    stack $x $track($rail) 2 3
+    reach $rail $x
+}
+
 proc draw_tracks {{labels 0}} {
     global span track
     foreach net [array names span] {
@@ -144,16 +166,17 @@ proc ring {cell} {
     return [list [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
 }
 
-# first centre at or right of x whose drops (drain, gate, source, bulk) clear those already drawn
+# first centre at or right of x whose drops (drain, gate, source, bulk) keep clear of those of other
+# nets already drawn; the clearance is wider than the rules ask to keep side coupling down
 proc free_x {x half side y_near nets} {
-    global track drops
+    global track drops clearance
     while 1 {
         set ok 1
         foreach net $nets dx [list [expr {-$half - 0.6}] 0 [expr {$half + 0.6}] [expr {-$half}]] {
             set ty $track($net)
             foreach d $drops {
                 lassign $d n xx y1 y2
-                if {$n ne $net && abs($xx - $x - $dx) < 0.42 && min($y_near, $ty) < $y2 + 0.5 && max($y_near, $ty) > $y1 - 0.5} {
+                if {$n ne $net && abs($xx - $x - $dx) < $clearance && min($y_near, $ty) < $y2 + 0.5 && max($y_near, $ty) > $y1 - 0.5} {
                     set ok 0
                 }
             }
@@ -273,18 +296,22 @@ reset_channel
 set nrow -1.0
 set prow [expr {$channel_top + 1.0}]
 set gap 2.0
+set clearance 1.4
 
-# substrate NMOS, bulk at VSS
+# substrate NMOS, bulk at VSS. The devices gated by P1 come last, right of every logic node's drop,
+# so no drop of a logic node crosses the P1 track.
 lassign [row 2.0 $nrow 1 {
-    XM19  sky130_fd_pr__nfet_01v8     0.42 0.15 1 {nx p1n VSS VSS}
     XM18  sky130_fd_pr__nfet_01v8     0.42 0.15 1 {x md nx VSS}
-    XMNI  sky130_fd_pr__nfet_01v8     0.5  0.15 1 {p1n P1 VSS VSS}
-    XM14  sky130_fd_pr__nfet_01v8     1    0.15 1 {n1 P1 VSS VSS}
-    XM16  sky130_fd_pr__nfet_01v8     0.42 0.5  1 {md gd n1 VSS}
+    XM19  sky130_fd_pr__nfet_01v8     0.42 0.15 1 {nx p1n VSS VSS}
     XM10  sky130_fd_pr__nfet_01v8     1    0.15 1 {gd p1n gd2 VSS}
     XM11  sky130_fd_pr__nfet_01v8     4    0.15 1 {gd2 md bot VSS}
-    XM9   sky130_fd_pr__nfet_01v8_lvt 0.42 0.5  1 {ng P1 bot VSS}
     XMD   sky130_fd_pr__nfet_01v8     12   0.15 2 {bot md VSS VSS}
+    XM16  sky130_fd_pr__nfet_01v8     0.42 0.5  1 {md gd n1 VSS}
+}] x
+lassign [row [expr {$x + $gap}] $nrow 1 {
+    XM14  sky130_fd_pr__nfet_01v8     1    0.15 1 {n1 P1 VSS VSS}
+    XMNI  sky130_fd_pr__nfet_01v8     0.5  0.15 1 {p1n P1 VSS VSS}
+    XM9   sky130_fd_pr__nfet_01v8_lvt 0.42 0.5  1 {ng P1 bot VSS}
 }] x
 
 # the cascode in its own p-well at gd
@@ -304,14 +331,20 @@ lassign [row [expr {$left + $margin}] $nrow 1 {
 deep_well $left [expr {$nrow - $depth - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
 set right [expr {$x + $margin + 1.0}]
 
-# PMOS, n-wells at VDD, then the three on ct
-row 2.0 $prow -1 {
-    XMPI  sky130_fd_pr__pfet_01v8     1    0.15 1 {p1n P1 VDD VDD}
+# PMOS, n-wells at VDD, the two on P1 clear of the logic nodes' tracks, then the three on ct
+lassign [row 2.0 $prow -1 {
     XMP18 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x p1n VDD VDD}
     XMP19 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x md VDD VDD}
     XMP12 sky130_fd_pr__pfet_01v8     2    0.15 1 {ng x VDD VDD}
-    XMP13 sky130_fd_pr__pfet_01v8     0.42 0.25 1 {md P1 VDD VDD}
     XMP15 sky130_fd_pr__pfet_01v8     1    0.15 1 {md gd VDD VDD}
+}] x
+set logic_end 0
+foreach net {nx gd2 n1 md x} {
+    set logic_end [expr {max($logic_end, [lindex $span($net) 1])}]
+}
+row [expr {max($x + $gap, $logic_end + 1.5)}] $prow -1 {
+    XMP13 sky130_fd_pr__pfet_01v8     0.42 0.25 1 {md P1 VDD VDD}
+    XMPI  sky130_fd_pr__pfet_01v8     1    0.15 1 {p1n P1 VDD VDD}
     XMP12b sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {ng g ct ct}
     XMPRE sky130_fd_pr__pfet_01v8_lvt 4    0.35 1 {VDD g ct ct}
     XMT   sky130_fd_pr__pfet_01v8_lvt 16   0.35 4 {g ng ct ct}
@@ -331,6 +364,7 @@ riser VSS $strip [expr {$prow + 9.0}] 0.48
 foreach net {VDD VSS P1 IN OUT} {
     reach $net $right
 }
+shield VSS 0.0
 draw_tracks 1
 set boot_width $right
 
