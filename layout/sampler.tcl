@@ -118,20 +118,24 @@ proc riser {net x y {width 0.6}} {
     reach $net $x
 }
 
-# A track left free between two drawn ones becomes a shield on rail, strapped at x; the bootswitch's
-# logic nodes are weak, and clock edges on a neighbouring track push them past the rails.
+# Every free track between two drawn ones becomes a shield, tied to rail at x. The bootswitch's logic
+# nodes are weak, and a clock edge on the next track pushes them past the rails.
 proc shield {rail x} {
-    global channel span track pitch
+    global span track pitch channel_top
+    foreach net [array names span] {
+        set slot [expr {round($track($net) / $pitch)}]
+        set b [lindex $span($net) 1]
+        set end($slot) [expr {[info exists end($slot)] ? max($end($slot), $b) : $b}]
+    }
     set top $track($rail)
-    for {set i 1} {$i < [llength $channel] - 1} {incr i} {
-        set below [lindex $channel [expr {$i - 1}]]
-        set above [lindex $channel [expr {$i + 1}]]
-        if {[info exists span([lindex $channel $i])] || ![info exists span($below)] || ![info exists span($above)]} {
+    for {set i 1} {$i < round($channel_top / $pitch)} {incr i} {
+        set below [expr {$i - 1}]
+        set above [expr {$i + 1}]
+        if {[info exists end($i)] || ![info exists end($below)] || ![info exists end($above)]} {
             continue
         }
-        set end [expr {max([lindex $span($below) 1], [lindex $span($above) 1])}]
         set y [expr {$i * $pitch}]
-        rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$end + 0.6}] [expr {$y + 0.2}]
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {max($end($below), $end($above)) + 0.6}] [expr {$y + 0.2}]
         stack $x $y 2 3
         set top [expr {max($top, $y)}]
     }
@@ -140,13 +144,37 @@ proc shield {rail x} {
     reach $rail $x
 }
 
+# metal2 from the track of from down to that of net, at the first x from x that clears other nets' drops
+proc tie {net from x} {
+    global track drops clearance
+    set y $track($from)
+    set ty $track($net)
+    while 1 {
+        set ok 1
+        foreach d $drops {
+            lassign $d n dx y1 y2
+            if {$n ne $net && abs($dx - $x) < $clearance && min($y, $ty) < $y2 + 0.5 && max($y, $ty) > $y1 - 0.5} {
+                set ok 0
+            }
+        }
+        if {$ok} {
+            break
+        }
+        set x [expr {$x + 0.1}]
+    }
+    drop $net $x $y 2
+    stack $x $y 2 3
+    reach $from $x
+    return $x
+}
+
 proc draw_tracks {{labels 0}} {
     global span track
     foreach net [array names span] {
         lassign $span($net) a b
         set y $track($net)
         rect m3 [expr {$a - 0.3}] [expr {$y - 0.2}] [expr {$b + 0.3}] [expr {$y + 0.2}]
-        if {$labels} {
+        if {$labels && $net in $::channel} {
             at [expr {$a - 0.2}] $y [expr {$a - 0.2}] $y
             label $net c m3
         }
@@ -166,8 +194,8 @@ proc ring {cell} {
     return [list [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
 }
 
-# first centre at or right of x whose drops (drain, gate, source, bulk) keep clear of those of other
-# nets already drawn; the clearance is wider than the rules ask to keep side coupling down
+# first centre at or right of x whose drops (drain, gate, source, bulk) clear those of other nets.
+# The clearance is wider than the rules ask, to keep the side coupling between drops low.
 proc free_x {x half side y_near nets} {
     global track drops clearance
     while 1 {
@@ -331,7 +359,11 @@ lassign [row [expr {$left + $margin}] $nrow 1 {
 deep_well $left [expr {$nrow - $depth - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
 set right [expr {$x + $margin + 1.0}]
 
-# PMOS, n-wells at VDD, the two on P1 clear of the logic nodes' tracks, then the three on ct
+# PMOS, n-wells at VDD, the two on P1 clear of the logic nodes' tracks, then the three on ct.
+# The two on P1 take it from a short track of their own under VDD (the sampler's P1EB track
+# outside this cell), tied down to P1 beside them. Drops from them to the P1 track would run
+# along the inverter's p1n drop.
+set track(P1top) $track(P1EB)
 lassign [row 2.0 $prow -1 {
     XMP18 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x p1n VDD VDD}
     XMP19 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x md VDD VDD}
@@ -342,9 +374,12 @@ set logic_end 0
 foreach net {nx gd2 n1 md x} {
     set logic_end [expr {max($logic_end, [lindex $span($net) 1])}]
 }
-row [expr {max($x + $gap, $logic_end + 1.5)}] $prow -1 {
-    XMP13 sky130_fd_pr__pfet_01v8     0.42 0.25 1 {md P1 VDD VDD}
-    XMPI  sky130_fd_pr__pfet_01v8     1    0.15 1 {p1n P1 VDD VDD}
+lassign [row [expr {max($x + $gap, $logic_end + 1.5)}] $prow -1 {
+    XMP13 sky130_fd_pr__pfet_01v8     0.42 0.25 1 {md P1top VDD VDD}
+    XMPI  sky130_fd_pr__pfet_01v8     1    0.15 1 {p1n P1top VDD VDD}
+}] x
+set x [tie P1 P1top [expr {$x + 0.6}]]
+row [expr {$x + $gap}] $prow -1 {
     XMP12b sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {ng g ct ct}
     XMPRE sky130_fd_pr__pfet_01v8_lvt 4    0.35 1 {VDD g ct ct}
     XMT   sky130_fd_pr__pfet_01v8_lvt 16   0.35 4 {g ng ct ct}

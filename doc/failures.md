@@ -175,6 +175,13 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
 - **Bottom-plate switch injection steps XP, XN by -53 mV (common mode) at the start of hold at tt**,
   outside the plan's VCMX +- 45 mV. Half-size dummies on P1EB cut it to +7 mV but dropped the hold gain
   from 0.95 to 0.85, so they were left out. Open.
+- **Stress 2.009 V at ff_cold, 1.9 V, once the sampler was drawn** (1.936 V on the schematic), on the
+  NAND that drives MP12's gate. The weak logic nodes shared the metal-3 channel with P1 and p1n, and their
+  drops ran beside and across P1's, so the clock edges pushed md, x and n1 up to 0.16 V past the rails.
+  Fix: a VSS shield on every free track between logic nodes, the devices gated by P1 placed clear of the
+  logic nodes' drops, the PMOS on P1 fed from a short track of their own, and a wider spacing between
+  drops of different nets. Stress then 1.935 to 1.939 V at ff_cold, ff_hot and tt at 1.9 V on the
+  extraction.
 
 ## Bias and clock generator
 
