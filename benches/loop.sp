@@ -9,11 +9,12 @@ loop: stability of the OTA's differential and common-mode loops in the hold netw
 * the level their switches give (design-review finding R5): XP, XN to VCMX; VCTL2 to VCB2 + (output CM -
 * VCM) and VCTL1 to VCB1 + (stage-1 CM - VR1), the switched-capacitor CMFB's charge balance. The deck
 * prints its operating point and no figure when X is more than 50 mV off VCMX or the output common mode
-* more than 50 mV off VCM. Prints pm_diff_deg, pm_cm1_deg, pm_cm2_deg, pm_cm_deg (the lower CM margin) and
-* ugf_mhz (the differential loop gain's unity-gain frequency). Each margin is geometric: 180 deg less the
-* loop gain's phase at its 0 dB crossing, folded into (-180, 180], so a loop whose gain is negative at DC
-* (the stage-1 CM loop, through the input common mode that floats with the output in hold) reads its
-* true distance from -1; each loop's DC gain (dB, and its sign) is printed beside it (t0_*_db, t0_*_sign).
+* more than 50 mV off VCM. Prints pm_diff_deg, pm_cm1_deg, pm_cm2_deg, pm_cm_deg (the lower CM margin),
+* ugf_mhz (the differential loop gain's unity-gain frequency) and gm_diff_db, the smallest gain margin of the
+* differential loop at any crossing of its wrapped phase through -180 deg up to 5 GHz (100 when there is
+* none). Each phase margin is geometric: 180 deg less the loop gain's phase at its 0 dB crossing, folded into
+* (-180, 180], so a loop whose gain is negative at DC reads its true distance from -1; each loop's DC gain
+* (dB, and its sign) is printed beside it (t0_*_db, t0_*_sign).
 * Run with: signoff sim signoff/boxhold.toml loop --corner tt
 .param speed=1
 .param vdrv={4/9*vdd}
@@ -77,7 +78,7 @@ end
 alter @vtp[acmag] = 0.5
 alter @vtn[acmag] = 0.5
 alter @vtn[acphase] = 180
-ac dec 20 1e3 2e9
+ac dec 20 1e3 5e9
 let tv = -(v(fp) - v(fn)) / (v(xp) - v(xn))
 set plot_v = $curplot
 alter @vtp[acmag] = 0
@@ -85,7 +86,7 @@ alter @vtn[acmag] = 0
 alter @itp[acmag] = 0.5
 alter @itn[acmag] = 0.5
 alter @itn[acphase] = 180
-ac dec 20 1e3 2e9
+ac dec 20 1e3 5e9
 let iy = -(i(vtp) - i(vtn))
 let ti = (1 - iy) / iy
 let t = ({$plot_v}.tv * ti - 1) / ({$plot_v}.tv + ti + 2)
@@ -97,17 +98,33 @@ let pm_diff_deg = 180 - abs(ph_diff - 360 * floor((ph_diff + 180) / 360))
 meas ac t0_diff_db find tdb at=1e3
 let t0_diff_sign = real(t[0]) / abs(real(t[0]))
 let ugf_mhz = ugf_diff / 1e6
+* gain margin at every crossing of the wrapped phase through -180 deg, the smallest kept; 100 if none
+let gm_diff_db = 100
+let turn = floor((tph + 180) / 360)
+let npts = length(turn)
+let k = 1
+while k < npts
+  if turn[k] ne turn[k - 1]
+    let edge = 360 * max(turn[k], turn[k - 1]) - 180
+    let frac = (edge - tph[k - 1]) / (tph[k] - tph[k - 1])
+    let margin = -(tdb[k - 1] + frac * (tdb[k] - tdb[k - 1]))
+    if margin < gm_diff_db
+      let gm_diff_db = margin
+    end
+  end
+  let k = k + 1
+end
 set plot_diff = $curplot
 alter @itp[acmag] = 0
 alter @itn[acmag] = 0
 * ---- output CM loop (VCTL2) ----
 alter @vt2[acmag] = 1
-ac dec 20 1e3 2e9
+ac dec 20 1e3 5e9
 let tv2 = -v(c2c) / v(c2o)
 set plot_v = $curplot
 alter @vt2[acmag] = 0
 alter @it2[acmag] = 1
-ac dec 20 1e3 2e9
+ac dec 20 1e3 5e9
 let iy2 = -i(vt2)
 let ti2 = (1 - iy2) / iy2
 let t2 = ({$plot_v}.tv2 * ti2 - 1) / ({$plot_v}.tv2 + ti2 + 2)
@@ -122,12 +139,12 @@ set plot_cm2 = $curplot
 alter @it2[acmag] = 0
 * ---- stage-1 CM loop (VCTL1) ----
 alter @vt1[acmag] = 1
-ac dec 20 1e3 2e9
+ac dec 20 1e3 5e9
 let tv1 = -v(c1c) / v(c1o)
 set plot_v = $curplot
 alter @vt1[acmag] = 0
 alter @it1[acmag] = 1
-ac dec 20 1e3 2e9
+ac dec 20 1e3 5e9
 let iy1 = -i(vt1)
 let ti1 = (1 - iy1) / iy1
 let t1 = ({$plot_v}.tv1 * ti1 - 1) / ({$plot_v}.tv1 + ti1 + 2)
@@ -141,7 +158,8 @@ let t0_cm1_sign = real(t1[0]) / abs(real(t1[0]))
 let pm_cm2_deg = {$plot_cm2}.pm_cm2_deg
 let pm_diff_deg = {$plot_diff}.pm_diff_deg
 let ugf_mhz = {$plot_diff}.ugf_mhz
+let gm_diff_db = {$plot_diff}.gm_diff_db
 let pm_cm_deg = (pm_cm1_deg + pm_cm2_deg - abs(pm_cm1_deg - pm_cm2_deg)) / 2
-print pm_diff_deg ugf_mhz pm_cm1_deg pm_cm2_deg pm_cm_deg t0_cm1_sign
+print pm_diff_deg ugf_mhz gm_diff_db pm_cm1_deg pm_cm2_deg pm_cm_deg t0_cm1_sign
 .endc
 .end
