@@ -1,15 +1,7 @@
-# boxhold: build and check.
-#   make check   what CI runs: the spectrum routine's tests, then signoff run on every configuration
-#   make demo    the whole circuit at 20 MS/s at the typical corner, printing its figures
-#   make test    the spectrum routine's tests alone
-#   make cases   writes the spectrum tests' records again (tests/cases/make_cases.tcl)
-#   make probes  writes the stress bench's probe list again from the netlists (tools/stress_probes.tcl)
-#   make build   everything generated from source (the probes), before the checks
-
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build
+.PHONY: check test demo cases pending probes build crossings layout layout-png
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -26,13 +18,32 @@ demo:
 	$(SIGNOFF) sim signoff/boxhold.toml track_hold --corner tt
 	$(SIGNOFF) sim signoff/boxhold.toml sfdr_20m --corner tt
 
-build: probes
+build: probes layout
 
 probes:
-	tclsh tools/stress_probes.tcl
+	tclsh tools/stress_probes.tcl -drawn
+
+layout: build/layout/sampler.gds
+
+layout-png: layout
+	klayout -zz -r layout/png.py
+
+build/layout/sampler.gds: layout/sampler.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl </dev/null
 
 cases:
 	tclsh tests/cases/make_cases.tcl
 
 pending:
 	@cat signoff/pending
+
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSS_BENCHES := switches loop startup clocks noise stress track_hold
+
+# each block's shortest bench at the corners that the ranges allow and the five leave out
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	  grep -E "^row|error|rror" build/crossings/$$bench.$$corner.txt || { echo "$$bench $$corner: no row"; status=1; }; \
+	done; done; exit $$status
