@@ -11,22 +11,43 @@ XMB3 VR1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.
 XMR1 VR1 VR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XDR1 VDD VR1 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-* replica of the stage-2 tail gate
-XMB4 VCB2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XMBT2 VCB2 VCB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDT2 VDD VCB2 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+* stage-2 tail gate from a tail finger under a driver finger, so that the finger sees the tail's drain voltage
+XMB4 VTB2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XMBT2 ST2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBD2 VTB2 VR1 ST2 ST2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XDT2 VDD VTB2 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
+* replica of the load gate, one finger each of the tail, a driver and a load
+* a plain diode at Vds = Vgs left the output common mode 30 mV off at L = 0.5
+XMRT2 SR2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMRD2 VCB2 VR1 SR2 SR2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMRL2 VCB2 VCB2 SL2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* eighteen load resistors in series, so that their heads scale with the bodies
+XRR1 SL2 SL2R1 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR2 SL2R1 SL2R2 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR3 SL2R2 SL2R3 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR4 SL2R3 SL2R4 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR5 SL2R4 SL2R5 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR6 SL2R5 SL2R6 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR7 SL2R6 SL2R7 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR8 SL2R7 SL2R8 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR9 SL2R8 SL2R9 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR10 SL2R9 SL2R10 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR11 SL2R10 SL2R11 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR12 SL2R11 SL2R12 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR13 SL2R12 SL2R13 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR14 SL2R13 SL2R14 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR15 SL2R14 SL2R15 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR16 SL2R15 SL2R16 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR17 SL2R16 SL2R17 VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XRR18 SL2R17 VSS VSS sky130_fd_pr__res_high_po w=5 l=3.5
+XDL2 VCB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * replica of the stage-1 tail gate, one finger of the cascoded tail
-XMBP1 VCB1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=2 nf=2 ad=6.09 as=6.09 pd=43.16 ps=43.16
-XMC1C VCB1 VBT TR VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMBP1 VCB1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=2 nf=2 ad=3.654 as=3.654 pd=26.36 ps=26.36
+XMC1C VCB1 VBT TR VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC1 TR VCB1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XDC1 VCB1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-
-* stage-2 load gate, one finger of a load with 18 times its resistor
-XMBP2 VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
-XMC2 VBL VBL SC2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRC2 SC2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.41
-XDC2 VBL VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * cascode gates
 * NMOS cascode at 9/11 VDD and tail cascode at 5/11 VDD: ratioed to VDD, so both hold at either speed
@@ -45,8 +66,8 @@ XDT VBT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * stage 1
 * cascoded tail: in hold the input common mode follows the output, and a plain tail turned the stage-1 loop positive
-XMT TB VCTL1 VSS VSS sky130_fd_pr__nfet_01v8 w=360 l=1 nf=12 ad=60.9 as=60.9 pd=424.06 ps=424.06
-XMTC TAIL VBT TB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=12 ad=40.6 as=40.6 pd=284.06 ps=284.06
+XMT TB VCTL1 VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
+XMTC TAIL VBT TB VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=20 ad=63.8 as=63.8 pd=446.38 ps=446.38
 * body on the tail in an isolated p-well: 60 mV more tail headroom at ss -40 C 1.7 V
 XM1A DA XP TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
 XM1B DB XN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
@@ -57,13 +78,13 @@ XM7A O1N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=2 nf=14 ad=20.88 as=20.88 p
 XM7B O1P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=2 nf=14 ad=20.88 as=20.88 pd=148.64 ps=148.64
 
 * stage 2
-* a differential pair with a tail, so the stage-1 common mode cannot move the outputs; the output loop drives the tail
-XMT2 S2 VCTL2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 nf=36 ad=110.2 as=110.2 pd=771.02 ps=771.02
-XM9P OUTP O1P S2 S2 sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=18 ad=29.0 as=29.0 pd=205.8 ps=205.8
-XM9N OUTN O1N S2 S2 sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=18 ad=29.0 as=29.0 pd=205.8 ps=205.8
+* a differential pair with a fixed tail, so the stage-1 common mode cannot move the outputs; the output loop drives the loads
+XMT2 S2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=36 ad=220.4 as=220.4 pd=1531.02 ps=1531.02
+XM9P OUTP O1P S2 S2 sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=36 ad=55.1 as=55.1 pd=391.02 ps=391.02
+XM9N OUTN O1N S2 S2 sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=36 ad=55.1 as=55.1 pd=391.02 ps=391.02
 * loads degenerated by about 0.15 V: their noise falls to about a third of a plain device's with the same headroom
-XM11P OUTP VBL SP VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8
-XM11N OUTN VBL SN VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8
+XM11P OUTP VCTL2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8
+XM11N OUTN VCTL2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 nf=18 ad=14.5 as=14.5 pd=105.8 ps=105.8
 XRSP SP VSS VSS sky130_fd_pr__res_high_po w=5 l=3.5
 XRSN SN VSS VSS sky130_fd_pr__res_high_po w=5 l=3.5
 
@@ -71,8 +92,8 @@ XRSN SN VSS VSS sky130_fd_pr__res_high_po w=5 l=3.5
 * nulling resistor: the poly part sets it at 5 MS/s, the triode part lowers it at 20 MS/s
 XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=2.85 l=5
 XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=2.85 l=5
-XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=51 l=51
 XCCN OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=51 l=51
 * 1 pF more on each output lowers the stage-2 noise
