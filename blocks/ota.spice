@@ -92,8 +92,8 @@ XRSN SN VSS VSS sky130_fd_pr__res_high_po w=5 l=3.5
 * nulling resistor: the poly part sets it at 5 MS/s, the triode part lowers it at 20 MS/s
 XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=2.85 l=5
 XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=2.85 l=5
-XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
+XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
 XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=51 l=51
 XCCN OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=51 l=51
 * 1 pF more on each output lowers the stage-2 noise
