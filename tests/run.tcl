@@ -124,5 +124,70 @@ check probes_refuses_port_mismatch [expr {$code != 0 && $text eq ""}] "exit $cod
 set code [catch {exec tclsh [file join $root tools stress_probes.tcl] [file join $root tests cases no_such_tree] 2>@1} out]
 check probes_refuses_missing_tree [expr {$code != 0}] $out
 
+# The settling routine (tools/settle.tcl) on records with known misses.
+set settle_tool [file join $root tools settle.tcl]
+proc settle {args} {
+    global settle_tool cases
+    set words {}
+    foreach word $args {
+        lappend words [expr {[string match *.txt $word] ? [file join $cases $word] : $word}]
+    }
+    set code [catch {exec tclsh $settle_tool {*}$words 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+    }
+    return [list [expr {$code ? 1 : 0}] $figures $output]
+}
+lassign [settle first_valid settle_at_3.txt 16] code f out
+check settle_index [expr {$code == 0 && [near $f first_valid 3 0] && [near $f first_valid_after 12 0]}] $out
+check settle_inside_bounds [expr {$code == 0 && [near $f first_valid_error_mv 9.9 0.001] && [near $f first_valid_cm_mv 19.9 0.001]}] $out
+foreach record {settle_back_a.txt settle_back_b.txt} {
+    lassign [settle step $record 16] code f out
+    check "settle_comes_back_$record" [expr {$code == 0 && [near $f step 7 0]}] $out
+}
+lassign [settle step settle_none.txt 16] code f out
+check settle_at_once [expr {$code == 0 && [near $f step 0 0] && [near $f step_after 15 0] && [near $f step_error_mv 4 0.001]}] $out
+lassign [settle -after 5 step settle_late.txt 16] code f out
+check settle_late_enough [expr {$code == 0 && [near $f step 10 0] && [near $f step_after 5 0]}] $out
+lassign [settle -worst worst fall settle_back_a.txt 16 rise settle_at_3.txt 16] code f out
+check settle_worst_of_two [expr {$code == 0 && [near $f fall 7 0] && [near $f rise 3 0] && [near $f worst 7 0]}] $out
+lassign [settle -worst worst rise settle_at_3.txt 16 fall settle_back_b.txt 16] code f out
+check settle_worst_other_order [expr {$code == 0 && [near $f worst 7 0]}] $out
+lassign [settle -error 20 -cm 30 step settle_back_a.txt 16] code f out
+check settle_other_bounds [expr {$code == 0 && [near $f step 1 0]}] $out
+foreach {name arguments} {
+    too_few_after {step settle_late.txt 16}
+    never {step settle_never.txt 16}
+    short {step settle_short.txt 16}
+    garbled {step settle_garbled.txt 16}
+    missing {step no_such_record.txt 16}
+    no_vin {step no_vin.txt 16}
+    wrong_count {step settle_at_3.txt 20}
+    one_bad_of_two {-worst worst rise settle_at_3.txt 16 fall settle_never.txt 16}
+    no_count {step settle_at_3.txt}
+    bad_option {-after 0 step settle_at_3.txt 16}
+} {
+    lassign [settle {*}$arguments] code f out
+    check "settle_refuses_$name" [expr {$code != 0 && [dict size $f] == 0}] "exit $code, printed: $out"
+}
+
+# power_up saves only the nodes it reads: every node of the stress probes must be among them.
+proc file_text {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+set saved {}
+foreach {line words} [regexp -all -inline -line {^save\s+(.*)$} [file_text [file join $root benches power_up.spi]]] {
+    lappend saved {*}[string tolower $words]
+}
+set unsaved {}
+foreach {match node} [regexp -all -inline {v\(([^)]+)\)} [file_text [file join $root benches stress_probes.spi]]] {
+    if {[string tolower $node] ni $saved} {lappend unsaved $node}
+}
+check power_up_saves_probe_nodes [expr {[llength $saved] && ![llength $unsaved]}] "not saved: [lsort -unique $unsaved]"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -84,3 +84,27 @@ foreach row [lrange $rows 1 end] {
     puts $out "$k $p $m $c"
 }
 close $out
+
+# Records for the settling routine (tools/settle.tcl), 16 samples each. Errors are {differential, common
+# mode} in V against the bounds of 10 and 20 mV.
+# Start-up: misses at 0 to 2, then good from 3 on, with a sample just inside each bound.
+record settle_at_3.txt 16 [list [list 7 $a 0.2]] 0 [dict create 0 {0.3 -0.2} 1 {0.0 0.025} 2 {-0.0102 0.0} 5 {0.0099 0.0} 8 {0.0 -0.0199}]
+# A miss that comes back after good samples: a hold-error miss at 2, a common-mode miss at 6, and the
+# same in the other order. Both settle at 7.
+record settle_back_a.txt 16 [list [list 7 $a 0.2]] 0 [dict create 0 {0.05 0.0} 2 {0.012 0.0} 6 {0.0 0.021}]
+record settle_back_b.txt 16 [list [list 7 $a 0.2]] 0 [dict create 0 {0.05 0.0} 2 {0.0 -0.021} 6 {-0.012 0.0}]
+# Good from the first sample; and a miss at 9, so sample 10 is followed by only 5 good samples.
+record settle_none.txt 16 [list [list 7 $a 0.2]] 0 [dict create 4 {0.004 0.006}]
+record settle_late.txt 16 [list [list 7 $a 0.2]] 0 [dict create 9 {0.0 0.03}]
+# The last sample misses.
+record settle_never.txt 16 [list [list 7 $a 0.2]] 0 [dict create 15 {0.02 0.0}]
+# Cut short, and garbled in the middle.
+set stream [open [file join $here settle_at_3.txt] r]
+set lines [split [string trim [read $stream]] "\n"]
+close $stream
+set cut [open [file join $here settle_short.txt] w]
+puts $cut [join [lrange $lines 0 12] "\n"]
+close $cut
+set bad [open [file join $here settle_garbled.txt] w]
+puts $bad [join [lreplace $lines 7 7 [string map {e-01 e-O1} [lindex $lines 7]]] "\n"]
+close $bad

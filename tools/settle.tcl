@@ -1,0 +1,123 @@
+#!/usr/bin/env tclsh
+# settle.tcl: the held sample from which a record stays within the hold-error and output-CM bounds.
+#
+# Usage: tclsh tools/settle.tcl ?-after M? ?-error MV? ?-cm MV? ?-worst NAME? NAME RECORD N ?NAME RECORD N ...?
+#
+# Each RECORD holds N held samples as the benches write them with wrdata (a header of vector names, then
+# a row a sample; columns outp, outn, vin and vcm are used by name). A sample is good when
+# |outp - outn - vin| <= MV (10 mV) and |(outp + outn)/2 - vcm| <= the -cm bound (20 mV). For each record
+# it prints NAME, the index (from 0) of the first sample from which every later sample is good, NAME_after,
+# the good samples after it, which must be at least M (8), and NAME_error_mv and NAME_cm_mv, the worst of
+# those samples. -worst NAME also prints the largest index. A record that is missing, garbled, of another
+# length, or never good for M samples makes it print nothing and exit 1.
+
+package require Tcl 8.6
+
+namespace eval settle {}
+
+proc settle::fail {message} {
+    puts stderr "settle: $message"
+    exit 1
+}
+
+proc settle::parse_args {argv} {
+    set options [dict create after 8 error 10.0 cm 20.0 worst "" records {}]
+    while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {
+        set argv [lassign $argv key value]
+        switch -- $key {
+            -after {
+                if {![string is integer -strict $value] || $value < 1} {fail "-after takes a whole number of samples, not '$value'"}
+            }
+            -error - -cm {
+                if {![string is double -strict $value] || !($value > 0)} {fail "$key takes a bound in mV, not '$value'"}
+            }
+            -worst {
+                if {![regexp {^[a-z]\w*$} $value]} {fail "-worst takes a figure name, not '$value'"}
+            }
+            default {fail "unknown option '$key'"}
+        }
+        dict set options [string range $key 1 end] $value
+    }
+    if {![llength $argv] || [llength $argv] % 3} {fail "usage: settle.tcl ?options? NAME RECORD N ?NAME RECORD N ...?"}
+    foreach {name path count} $argv {
+        if {![regexp {^[a-z]\w*$} $name]} {fail "'$name' is not a figure name"}
+        if {![string is integer -strict $count] || $count < 1} {fail "$name: '$count' is not a number of samples"}
+        dict lappend options records [list $name $path $count]
+    }
+    return $options
+}
+
+# The record as a dict: column name -> list of values. Every row must be complete and numeric.
+proc settle::read_record {path expected} {
+    if {![file readable $path]} {fail "no record at $path"}
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] "\n"]
+    close $stream
+    if {[llength $lines] < 2} {fail "$path holds no samples"}
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    foreach needed {outp outn vin vcm} {
+        if {$needed ni $names} {fail "$path has no column '$needed' (header: $names)"}
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {fail "$path repeats a column name"}
+    set columns [dict create]
+    foreach name $names {dict set columns $name {}}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            fail "$path line $row has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                fail "$path line $row: '$field' is not a number"
+            }
+            dict lappend columns $name [expr {double($field)}]
+        }
+    }
+    set count [expr {$row - 1}]
+    if {$count != $expected} {fail "$path holds $count samples, not $expected"}
+    return $columns
+}
+
+# {index after worst_error_mv worst_cm_mv} of one record; index is the sample after the last bad one.
+proc settle::settle {columns error_bound cm_bound} {
+    set errors {}
+    set cms {}
+    foreach p [dict get $columns outp] m [dict get $columns outn] x [dict get $columns vin] c [dict get $columns vcm] {
+        lappend errors [expr {1000.0 * abs($p - $m - $x)}]
+        lappend cms [expr {1000.0 * abs(($p + $m) / 2.0 - $c)}]
+    }
+    set index 0
+    set k 0
+    foreach error $errors cm $cms {
+        incr k
+        if {$error > $error_bound || $cm > $cm_bound} {set index $k}
+    }
+    set worst_error [tcl::mathfunc::max 0.0 {*}[lrange $errors $index end]]
+    set worst_cm [tcl::mathfunc::max 0.0 {*}[lrange $cms $index end]]
+    return [list $index [expr {[llength $errors] - 1 - $index}] $worst_error $worst_cm]
+}
+
+proc settle::main {argv} {
+    set options [parse_args $argv]
+    set figures {}
+    set worst -1
+    foreach record [dict get $options records] {
+        lassign $record name path count
+        set columns [read_record $path $count]
+        lassign [settle $columns [dict get $options error] [dict get $options cm]] index after error cm
+        if {$index >= $count} {fail "$name: the last sample of $path misses a bound"}
+        if {$after < [dict get $options after]} {
+            fail "$name: sample $index of $path is followed by $after good samples, not [dict get $options after]"
+        }
+        lappend figures $name $index ${name}_after $after ${name}_error_mv $error ${name}_cm_mv $cm
+        set worst [expr {max($worst, $index)}]
+    }
+    if {[dict get $options worst] ne ""} {lappend figures [dict get $options worst] $worst}
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+settle::main $argv
