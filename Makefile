@@ -5,11 +5,12 @@
 #   make cases   writes the spectrum tests' records again (tests/cases/make_cases.tcl)
 #   make probes  writes the stress bench's probe list again from the netlists (tools/stress_probes.tcl)
 #   make build   everything generated from source (the probes), before the checks
+#   make power-up-slow  the whole circuit from a 100 us supply ramp at tt (recorded, not a sign-off row)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build
+.PHONY: check test demo cases pending probes build power-up-slow
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -36,3 +37,7 @@ cases:
 
 pending:
 	@cat signoff/pending
+
+power-up-slow:
+	$(SIGNOFF) sim signoff/boxhold.toml power_up_slow --corner tt --out build/power_up_slow
+

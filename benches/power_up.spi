@@ -1,0 +1,57 @@
+* power_up.spi: the whole circuit from a supply ramp of tramp, for power_up.sp and power_up_slow.sp.
+* CLK, SPEED and the inputs are at their full levels from t = 0, as from drivers that are up before this
+* supply. Sample 0 is the first one taken after the ramp, where the system releases its reset, and the ns
+* samples from there go to held.txt for tools/settle.tcl. The stress probes run from t = 0.
+
+.param tper={1/fs}
+.param fin={ftone*fs}
+.param vincm={4/9*vdd}
+.csparam vsup={vdd}
+.csparam tper={tper}
+.csparam tramp={tramp}
+.csparam ns={ns}
+.csparam tstop={tramp+(ns+0.6)*tper}
+.csparam tmax={tper/500}
+.csparam t_a=0
+
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+VSS vss 0 0
+Vclk clks 0 pulse({vdd} 0 {tper/2} 0.2n 0.2n {tper/2-0.2n} {tper})
+Rclk clks clk 50
+Vspd spds 0 {speed*vdd}
+Rspd spds speed 1k
+Vinp inps 0 sin({vincm} {amp} {fin} 0 0 20)
+Vinn inns 0 sin({vincm} {-amp} {fin} 0 0 20)
+Rinp inps inp 50
+Rinn inns inn 50
+Xdut vdd vss clk speed inp inn outp outn vcm boxhold
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+.options method=gear reltol=1e-4
+
+.control
+* held samples, then the nodes of the stress probes (tests/run.tcl checks the list)
+save outp outn inps inns vcm xdut.p1e xdut.p2
+save vdd vss inp inn xdut.p1 xdut.xsamp.tpp xdut.xsamp.tpn
+save xdut.xsamp.xbsp.bot xdut.xsamp.xbsp.ct xdut.xsamp.xbsp.g xdut.xsamp.xbsp.gd xdut.xsamp.xbsp.gd2
+save xdut.xsamp.xbsp.md xdut.xsamp.xbsp.n1 xdut.xsamp.xbsp.ng xdut.xsamp.xbsp.nx xdut.xsamp.xbsp.p1n
+save xdut.xsamp.xbsp.x
+save xdut.xsamp.xbsn.bot xdut.xsamp.xbsn.ct xdut.xsamp.xbsn.g xdut.xsamp.xbsn.gd xdut.xsamp.xbsn.gd2
+save xdut.xsamp.xbsn.md xdut.xsamp.xbsn.n1 xdut.xsamp.xbsn.ng xdut.xsamp.xbsn.nx xdut.xsamp.xbsn.p1n
+save xdut.xsamp.xbsn.x
+tran 20p $&tstop 0 $&tmax
+
+let vh = vsup/2
+let vind = v(inps) - v(inns)
+let t_from = tramp
+let t_before = tramp + tper
+let count = ns
+set rec = held.txt
+.include held_window.spi
+
+let max_v = 0
+let fwd_v = -10
+.include stress_probes.spi
+print max_v fwd_v
+.endc
