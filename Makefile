@@ -40,4 +40,3 @@ pending:
 
 power-up-slow:
 	$(SIGNOFF) sim signoff/boxhold.toml power_up_slow --corner tt --out build/power_up_slow
-
