@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep
+.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -53,3 +53,7 @@ cm-sweep: build
 	@mkdir -p build/cm_sweep
 	$(SIGNOFF) sim signoff/boxhold.toml sfdr_20m --corner tt --at cmoff=-0.05,-0.025,0,0.025,0.05 > build/cm_sweep/sfdr_20m.txt 2>&1
 	@grep -E "^sfdr_20m" build/cm_sweep/sfdr_20m.txt | sed -E 's/^sfdr_20m tt (cmoff=[-0-9.e]+):.*(sfdr_db=[0-9.]+).*/\1 \2/'
+
+# the whole circuit from a 100 us supply ramp at tt, a recorded run rather than a row
+power-up-slow:
+	$(SIGNOFF) sim signoff/boxhold.toml power_up_slow --corner tt --out build/power_up_slow
