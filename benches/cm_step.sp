@@ -9,7 +9,7 @@ cm_step: closed-loop step response of both common-mode loops in hold
 .param tstep=5n
 .csparam tstep={tstep}
 .csparam tedge={tstep+10p}
-.csparam tend={tstep+4*(speed*25n+(1-speed)*100n)}
+.csparam tend={tstep+8*(speed*25n+(1-speed)*100n)}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
