@@ -1,9 +1,9 @@
 # Attempts on missed rows
 
-A row that stays missed is listed in signoff/pending with its best figure; this file records each attempt
-on it: what was changed and the figure that the whole run then gave. All figures are from the schematic
-(no block is drawn yet), from `signoff run signoff/boxhold.toml` over the five corners unless a line says
-otherwise.
+Each attempt on a row that was missed: what was changed and the figure that followed. Attempts 1 to 3
+and the stress and common-mode attempts come from whole `signoff run signoff/boxhold.toml` runs on the
+schematic. The noise attempts from 4 on come from `signoff sim signoff/boxhold.toml noise --at temp=100`
+at each corner and both speeds, on the schematic sampler for 4 and on its extraction from 5 on.
 
 ## Attempt 1: the first cut (run 1)
 
@@ -67,3 +67,22 @@ run 3 reads 6.2 and 15.9 mV (ff_hot), hold_cm 6.6 mV. The replicas raised the su
 
 Not a design change: the loop and noise benches gained the wire loads that the top carries (docs,
 "Design failures", Benches). noise reads 208.6 to 212.4 uV; the row stays unmet with that best figure.
+
+## Noise: the OTA redesigned against the per-device breakdown (attempts 4 to 7)
+
+The noise bench's track term was first corrected (it now reads the sampled charge, 55 uV at tt with Cs
+3 pF), which left a hold term of 189 uV with the first-cut OTA. Its breakdown named the stage-2 NMOS loads
+(84.5 uV each), the input pair (67.8), the stage-2 driver (42.4) and the nulling resistor (33.7 and its
+poly part).
+
+| attempt | change | worst out_uv (where) | largest terms, each of a pair |
+|---|---|---|---|
+| 4a | Cc returned to the PMOS-cascode source | 269 (tt) | input pair 120, PMOS cascode 89; PM 36 deg, not kept |
+| 4b | no PMOS cascode, Cc 4.5 pF, degenerated stage-2 loads, driver 180/0.5 | 173 (tt) | input pair 55, loads 53, nulling poly 51 |
+| 4c | stage 2 as a PMOS pair with a tail under the output loop, low-Vt loads 90/0.5 | 158 (tt) | nulling poly 50, driver 50, input pair 49 |
+| 4 | as 4c with 1 pF on each output, tail 0.56 mA, Cc 5.2 pF | 146.8 (ff, SPEED high) | input pair 55, driver 41, nulling poly 36 |
+| 5 | output loop on the stage-2 loads against a replica half-circuit, drivers 360/0.5, nulling device 11/0.5 | 149.1 (ff, SPEED high) | input pair 53, driver 43, nulling poly 31, nulling device 29 |
+| 6 | output capacitors 1.5 pF, Cc 5.0 pF | 143.3 (ff, SPEED high) | see the README's noise split |
+
+Attempt 5 traded 2 uV of noise for an accurate output common mode and a stage-1 CM loop that is positive
+at DC at every corner. The row is met from attempt 4 on (limit 150 uV); the plan's aim of 140 uV is not.
