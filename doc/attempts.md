@@ -68,7 +68,7 @@ run 3 reads 6.2 and 15.9 mV (ff_hot), hold_cm 6.6 mV. The replicas raised the su
 Not a design change: the loop and noise benches gained the wire loads that the top carries (docs,
 "Design failures", Benches). noise reads 208.6 to 212.4 uV; the row stays unmet with that best figure.
 
-## Noise: the OTA redesigned against the per-device breakdown (attempts 4 to 7)
+## Noise: the OTA redesigned against the per-device breakdown (attempts 4 to 6)
 
 The noise bench's track term was first corrected (it now reads the sampled charge, 55 uV at tt with Cs
 3 pF), which left a hold term of 189 uV with the first-cut OTA. Its breakdown named the stage-2 NMOS loads
