@@ -94,11 +94,11 @@ XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=2.85 l=5
 XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=2.85 l=5
 XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
 XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
-XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=51 l=51
-XCCN OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCCN OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 1 pF more on each output lowers the stage-2 noise
-XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39
+XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=27.39 l=27.39
 
 * shorts in P1
 XMSN OUTP P1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
