@@ -232,3 +232,20 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   draws 127 uA at tt but 158 uA at ff 100 C, over the plan's 0.15 mA budget at that corner. Open.
 - **Bench: trapezoidal integration read 4.36 uA after a SPEED step where DC gives 5.01 uA.** Fix: the
   bias benches use method=gear.
+
+## Power-up
+
+- **The bias core started 1 to 3 us after a 2 us supply ramp**, so the first held samples within both
+  bounds came 21 to 57 samples after the ramp (power_up bench, schematic sampler). Cause: the core's PMOS
+  gate node PB follows VDD during a fast ramp and the start-up pulls it down only slowly. Open: the
+  power_up_valid row bounds the count at 70 samples, and READY's count after reset will be taken from it.
+- **Junctions forward-biased by up to 1.04 V during the ramp** (ss -40 C at 1.9 V), on XMPRE's drain to
+  its n-well and on the main switch's p-well to IN. Cause: the bootswitch's standard-Vt PMOS pull-ups on md
+  and x do not conduct below about 1.2 V at ss -40 C, so MD cannot hold the bottom plate and p-well at
+  VSS, and with CLK and the input already running that node floats up to 0.1 V above VDD. Open (row
+  power_up_fwd, signoff/pending): low-Vt pull-ups on md and x are the fix to try, with the stress rows
+  and the drawn cell checked again.
+- **The common-mode step bench first read its own start-up.** Its 1e12 H holding paths and a PWL edge
+  written as an unevaluated sum moved the stage-1 common mode by up to 1 V before the step. Fix: 1 Gohm
+  holding paths (a time constant of milliseconds on these nodes), edge times computed before the run, the
+  operating point checked, and the drift before the step printed.
