@@ -29,7 +29,9 @@ shows it answered. Figures for each row are in the README's results table.
      - high
      - Two switched-capacitor loops, each through one inversion; replica biases VCB1, VCB2, VR1 from IB;
        P1 and P1B on the OTA.
-     - loop bench (pm_cm1, pm_cm2, pm_cm), cm_step bench, rows hold_cm, hold_cm_nyquist, hold_cm_5m
+     - loop bench (rows pm_cm1, pm_cm2, pm_cm, cm1_loop_sign), cm_step bench (rows cm1_overshoot,
+       cm2_overshoot, cm1_settle_20m, cm2_settle_20m, cm1_settle_5m, cm2_settle_5m), rows hold_cm,
+       hold_cm_nyquist, hold_cm_5m
    * - R3
      - The model could not land within 3 dB of the transistors: its only lasting nonlinearity was
        Ron(Vin), while the OTA's static transfer sets the SFDR.
@@ -43,7 +45,9 @@ shows it answered. Figures for each row are in the README's results table.
      - high
      - Well lifted with the bootstrap bottom plate through a deliberately slow device; stress bench on
        the whole circuit at 1.9 V with a slow and a 31/64 fs full-scale tone.
-     - stress bench, rows stress and fwd_bias; power_up bench, row power_up_stress
+     - stress bench on the extracted sampler, rows stress and fwd_bias (with the deep n-well junctions);
+       it prints nwell_v, the boosted n-well over the substrate, which is no device terminal pair; power_up
+       bench, rows power_up_stress and power_up_fwd
    * - R5
      - AC and noise benches had no operating point: XP, XN and VCTL are held only by capacitors at DC
        switch states.
