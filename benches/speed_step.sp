@@ -6,7 +6,7 @@ speed_step: the whole circuit through SPEED changes at 5 MHz, then a CLK step fr
 * change from fall.txt, rise.txt and clock.txt.
 * Run with: signoff sim signoff/boxhold.toml speed_step --corner tt
 .include ../blocks/boxhold.spice
-.param fslow=5e6 ffast=20e6 ftone={7/64} amp=0.35 nwarm=6 nseg=16 nclk=10 tdel=5n
+.param fslow=5e6 ffast=20e6 ftone={7/64} amp=0.35 nwarm=6 nseg=24 nclk=10 tdel=5n
 .param tslow={1/fslow}
 .param tfast={1/ffast}
 .param fin={ftone*fslow}

@@ -121,6 +121,11 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   loop drives the tail instead.
 - **NMOS cascode in triode at ss 100 C** (DC gain 48 dB, UGF 65 MHz) once the stage-2 tail's margin
   pulled the stage-1 outputs low. Fix: NMOS cascode 80 um and a smaller margin in the VR1 replica.
+- **Held output CM 22 mV at ff 100 C (25 mV over the 31/64 fs record), growing with the square of the
+  swing** (about 9 mV near zero, 21 mV at full scale, track_hold). The switched-capacitor CMFB has no gain
+  of its own: the held CM error is the change in load-gate voltage that stage 2 needs, and at full swing
+  the low side's degenerated load (90/0.5 over 0.15 V) neared triode. Fix: loads 135/0.5 over about
+  0.09 V (the replica finger and its resistors to match): 8.9 mV at ff 100 C, noise 143 to 145 uV.
 - **Two signoff runs at once in one work tree returned the old design's figures.** Both write the same
   build folder. Fix: one run at a time per tree.
 - **ngspice's per-device entries in the integrated noise plot summed to 28 mV against a 198 uV total.**
