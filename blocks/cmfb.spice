@@ -1,8 +1,8 @@
 .subckt cmfb VDD VSS OUTP OUTN O1P O1N VCM VR1 VCB1 VCB2 VCTL1 VCTL2 P1 P1B P2 P2B
 * output loop
-* sense 100 fF, refresh 250 fF: a larger refresh plate made the held common mode follow the signal
+* sense 100 fF, refresh 400 fF: the stage-2 load gates on VCTL2 slowed a 250 fF plate's convergence from power-up
 XCS2P VCTL2 OUTP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCR2P B2P A2P sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+XCR2P B2P A2P sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 XS2PRN A2P P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS2PRP A2P P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XS2PBN B2P P1 VCB2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -14,7 +14,7 @@ XS2PCN B2P P2 VCTL2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218
 XS2PCP B2P P2B VCTL2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66
 
 XCS2N VCTL2 OUTN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCR2N B2N A2N sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+XCR2N B2N A2N sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 XS2NRN A2N P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XS2NRP A2N P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XS2NBN B2N P1 VCB2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -126,6 +126,12 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   of its own: the held CM error is the change in load-gate voltage that stage 2 needs, and at full swing
   the low side's degenerated load (90/0.5 over 0.15 V) neared triode. Fix: loads 135/0.5 over about
   0.09 V (the replica finger and its resistors to match): 8.9 mV at ff 100 C, noise 143 to 145 uV.
+- **Held output CM 25.5 mV at ff -40 C, 5 MS/s, on the first samples of the record only** (then under
+  1 mV). Cause: the wider stage-2 loads put more gate capacitance on VCTL2, so each share of the 250 fF
+  refresh plates removed less of the power-up error (about 0.4 of it was left each period). Fix: refresh
+  plates of 400 fF, with the wider CMFB switches of the earlier fix, so the signal-dependent CM that a
+  400 fF plate once caused with minimum switches did not come back: 7.0 mV at ff -40 C and 5.1 mV at ss
+  -40 C, and sfdr_20m at ss -40 C rose from 65.9 to 72.2 dB.
 - **Two signoff runs at once in one work tree returned the old design's figures.** Both write the same
   build folder. Fix: one run at a time per tree.
 - **ngspice's per-device entries in the integrated noise plot summed to 28 mV against a 198 uV total.**
