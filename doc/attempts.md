@@ -68,7 +68,7 @@ run 3 reads 6.2 and 15.9 mV (ff_hot), hold_cm 6.6 mV. The replicas raised the su
 Not a design change: the loop and noise benches gained the wire loads that the top carries (docs,
 "Design failures", Benches). noise reads 208.6 to 212.4 uV; the row stays unmet with that best figure.
 
-## Noise: the OTA redesigned against the per-device breakdown (attempts 4 to 6)
+## Noise: the OTA redesigned against the per-device breakdown (attempts 4 to 7)
 
 The noise bench's track term was first corrected (it now reads the sampled charge, 55 uV at tt with Cs
 3 pF), which left a hold term of 189 uV with the first-cut OTA. Its breakdown named the stage-2 NMOS loads
@@ -82,7 +82,9 @@ poly part).
 | 4c | stage 2 as a PMOS pair with a tail under the output loop, low-Vt loads 90/0.5 | 158 (tt) | nulling poly 50, driver 50, input pair 49 |
 | 4 | as 4c with 1 pF on each output, tail 0.56 mA, Cc 5.2 pF | 146.8 (ff, SPEED high) | input pair 55, driver 41, nulling poly 36 |
 | 5 | output loop on the stage-2 loads against a replica half-circuit, drivers 360/0.5, nulling device 11/0.5 | 149.1 (ff, SPEED high) | input pair 53, driver 43, nulling poly 31, nulling device 29 |
-| 6 | output capacitors 1.5 pF, Cc 5.0 pF | 143.3 (ff, SPEED high) | see the README's noise split |
+| 6 | output capacitors 1.5 pF, Cc 5.0 pF | 143.3 (ff, SPEED high) | not recorded |
+| 7 | stage-2 loads 135/0.5 over less degeneration and 400 fF output-loop refresh plates, for the held CM | 145.0 (ff, SPEED high, run 6) | see the README's noise split |
 
 Attempt 5 traded 2 uV of noise for an accurate output common mode and a stage-1 CM loop that is positive
-at DC at every corner. The row is met from attempt 4 on (limit 150 uV); the plan's aim of 140 uV is not.
+at DC at every corner. The row is met from attempt 4 on (limit 150 uV); the plan's aim of 140 uV is not. Attempt 7 traded
+2 uV for a held CM within 10 mV at every corner.
