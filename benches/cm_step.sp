@@ -1,9 +1,5 @@
 cm_step: closed-loop step response of both common-mode loops in hold
-* The hold network of the loop bench. A 10 mV step in series with each control line (the loop bench's
-* break points) moves the common mode that its loop holds; each response is read for its overshoot
-* beyond the final value and the time to settle within 2 % of the step's effect.
-* The nodes that only capacitors hold get 1 Gohm to their switch levels for the operating point; over
-* the run (1 pF and more on each) that is a time constant of milliseconds.
+* 1 Gohm holds the capacitor-only nodes for the operating point: milliseconds on these nodes
 .param speed=1
 .param vdrv={4/9*vdd}
 .param tstep=5n

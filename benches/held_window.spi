@@ -1,6 +1,4 @@
-* held_window.spi: control lines that write count held samples, from the first fall of P1E after t_from,
-* to the record named by $rec, read as held_record.spi reads them. A missing crossing, or a first sample
-* taken after t_before, leaves the record unwritten, so no figure is printed from it.
+* a missing crossing, or a first sample after t_before, leaves the record unwritten, so no figure follows
 let s_k = vector(count)
 let s_t = vector(count)
 let s_p = vector(count)

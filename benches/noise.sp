@@ -1,11 +1,6 @@
 noise: differential output noise of the sample-and-hold, an estimate from .noise at DC switch states
-* hold (A): the OTA, CMFB and flipped sampler in hold; hold_uv is the integrated output noise.
-* track (B): bottom plates on, top plates held by the flip switches from the 50 ohm driver (the
-* bootswitch has no DC on-state); the sampled term is the noise charge on XP, XN over Cs, that is
-* v(X)/beta - v(TP), which stays within kT/C however wide the band.
-* beta (C): as B with P1E open, an AC drive on the top plates.
-* X and VCTL have no DC path at these switch states and get bench-only 1e12 H paths to the level that
-* their switches give; the figures are withheld if the operating point is more than 50 mV off.
+* the track term is the noise charge left on XP, XN over Cs, v(X)/beta - v(TP), which stays within kT/C
+* however wide the band; X and VCTL hold their level through bench-only 1e12 H paths
 .param speed=1
 .param vdrv={4/9*vdd}
 

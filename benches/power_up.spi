@@ -1,7 +1,4 @@
-* power_up.spi: the whole circuit from a supply ramp of tramp, for power_up.sp and power_up_slow.sp.
-* CLK, SPEED and the inputs are at their full levels from t = 0, as from drivers that are up before this
-* supply. Sample 0 is the first one taken after the ramp, where the system releases its reset, and the ns
-* samples from there go to held.txt for tools/settle.tcl. The stress probes run from t = 0.
+* CLK, SPEED and the inputs run at full level from t = 0, as from drivers powered before this supply
 
 .param tper={1/fs}
 .param fin={ftone*fs}

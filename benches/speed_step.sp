@@ -1,10 +1,5 @@
 speed_step: the whole circuit through SPEED changes at 5 MHz, then a CLK step from 5 to 20 MHz
-* CLK runs at 5 MHz with SPEED high for nwarm samples. SPEED falls, and nseg samples later rises, each
-* time tdel after CLK falls, so the sample in hold is the first one after the edge. With SPEED high, CLK
-* then steps to 20 MHz at the end of a hold (phase continuous) for nclk samples. This is the system's
-* order, in which CLK is at 5 MHz whenever SPEED changes. tools/settle.tcl reads the samples after each
-* change from fall.txt, rise.txt and clock.txt.
-* Run with: signoff sim signoff/boxhold.toml speed_step --corner tt
+* CLK stays at 5 MHz whenever SPEED changes, in the order that the system drives them
 .include ../blocks/boxhold.spice
 .param fslow=5e6 ffast=20e6 ftone={7/64} amp=0.35 nwarm=6 nseg=24 nclk=10 tdel=5n
 .param tslow={1/fslow}

@@ -1,15 +1,6 @@
 #!/usr/bin/env tclsh
-# settle.tcl: the held sample from which a record stays within the hold-error and output-CM bounds.
-#
-# Usage: tclsh tools/settle.tcl ?-after M? ?-error MV? ?-cm MV? ?-worst NAME? NAME RECORD N ?NAME RECORD N ...?
-#
-# Each RECORD holds N held samples as the benches write them with wrdata (a header of vector names, then
-# a row a sample; columns outp, outn, vin and vcm are used by name). A sample is good when
-# |outp - outn - vin| <= MV (10 mV) and |(outp + outn)/2 - vcm| <= the -cm bound (20 mV). For each record
-# it prints NAME, the index (from 0) of the first sample from which every later sample is good, NAME_after,
-# the good samples after it, which must be at least M (8), and NAME_error_mv and NAME_cm_mv, the worst of
-# those samples. -worst NAME also prints the largest index. A record that is missing, garbled, of another
-# length, or never good for M samples makes it print nothing and exit 1.
+# usage: tclsh tools/settle.tcl ?-after M? ?-error MV? ?-cm MV? ?-worst NAME? NAME RECORD N ?NAME RECORD N ...?
+# prints NAME, the first held sample of RECORD from which every later one is within both bounds
 
 package require Tcl 8.6
 
