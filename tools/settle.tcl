@@ -3,6 +3,7 @@
 # prints NAME, the first held sample of RECORD from which every later one is within both bounds
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] record.tcl]
 
 namespace eval settle {}
 
@@ -38,36 +39,8 @@ proc settle::parse_args {argv} {
     return $options
 }
 
-# The record as a dict: column name -> list of values. Every row must be complete and numeric.
 proc settle::read_record {path expected} {
-    if {![file readable $path]} {fail "no record at $path"}
-    set stream [open $path r]
-    set lines [split [string trim [read $stream]] "\n"]
-    close $stream
-    if {[llength $lines] < 2} {fail "$path holds no samples"}
-    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
-    foreach needed {outp outn vin vcm} {
-        if {$needed ni $names} {fail "$path has no column '$needed' (header: $names)"}
-    }
-    if {[llength [lsort -unique $names]] != [llength $names]} {fail "$path repeats a column name"}
-    set columns [dict create]
-    foreach name $names {dict set columns $name {}}
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            fail "$path line $row has [llength $fields] fields, not [llength $names]"
-        }
-        foreach name $names field $fields {
-            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                fail "$path line $row: '$field' is not a number"
-            }
-            dict lappend columns $name [expr {double($field)}]
-        }
-    }
-    set count [expr {$row - 1}]
-    if {$count != $expected} {fail "$path holds $count samples, not $expected"}
+    if {[catch {record::load $path $expected {outp outn vin vcm}} columns]} {fail $columns}
     return $columns
 }
 

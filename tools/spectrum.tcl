@@ -1,32 +1,11 @@
 #!/usr/bin/env tclsh
-# spectrum.tcl: the spectrum of a record of held samples, the one measurement routine of boxhold.
-#
-# Usage: tclsh tools/spectrum.tcl RECORD -n N -tone K
-#        tclsh tools/spectrum.tcl RECORD -n N -tone 0     (time-domain figures only, for a record that
-#                                                         is not coherent; needs the vin column)
-#
-# RECORD is an ngspice wrdata file written with wr_vecnames and wr_singlescale: a header line of
-# vector names, then one row per held sample. Columns used by name:
-#   outp, outn  the held outputs (V), required
-#   vin         the differential input at the sampling instant (V), optional
-#   vcm         the common-mode reference VCM at the sample (V), optional
-# Other columns (the scale k, for one) are read and checked but not used.
-#
-# N is the number of held samples that the record must hold, K the bin of a coherent tone
-# (0 < K < N/2, K and N coprime), or 0 for no spectrum. The spectrum is the DFT of the differential output
-# d[k] = outp[k] - outn[k] with no window (coherent sampling; see "Behavioural simulation for the
-# synthesis of fast CMOS analog-to-digital converters", chapter 3):
-#   P[j]   = |D[j]|^2 (2/N^2) for 0 < j < N/2, and |D[N/2]|^2 / N^2 for the Nyquist bin
-#   sfdr   = P[K] / max P[j], j in 1..N/2, j != K   (DC, bin 0, is offset and left out)
-#   sndr   = P[K] / sum P[j], j in 1..N/2, j != K
-#   gain   = |D[K] / X[K]| signed by Re(D[K] / X[K]), X the DFT of vin (the sign catches a swapped pair)
-#   hold error = max_k |d[k] - vin[k]|;  hold CM = max_k |(outp[k] + outn[k])/2 - vcm[k]|
-# It prints "name = number" lines (sfdr_db, sndr_db, spur_bin, fund_vpk, and gain, hold_error_mv and
-# hold_cm_mv where their columns are there), all at once at the end. Any fault in the record (missing,
-# truncated, too long, garbled, a wrong tone) prints no figure, says why on stderr and exits 1.
+# usage: tclsh tools/spectrum.tcl RECORD -n N -tone K, or -tone 0 for the hold figures alone
+# the DFT of outp - outn with no window, on a coherent tone ("Behavioural simulation for the synthesis of
+# fast CMOS analog-to-digital converters", chapter 3); a faulty record prints nothing and exits 1
 
 package require Tcl 8.6
 package require math::fourier
+source [file join [file dirname [info script]] record.tcl]
 
 namespace eval spectrum {}
 
@@ -53,36 +32,8 @@ proc spectrum::parse_args {argv} {
     return $options
 }
 
-# The record as a dict: column name -> list of values. Every row must be complete and numeric.
 proc spectrum::read_record {path expected} {
-    if {![file readable $path]} {fail "no record at $path"}
-    set stream [open $path r]
-    set lines [split [string trim [read $stream]] "\n"]
-    close $stream
-    if {[llength $lines] < 2} {fail "$path holds no samples"}
-    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
-    foreach needed {outp outn} {
-        if {$needed ni $names} {fail "$path has no column '$needed' (header: $names)"}
-    }
-    if {[llength [lsort -unique $names]] != [llength $names]} {fail "$path repeats a column name"}
-    set columns [dict create]
-    foreach name $names {dict set columns $name {}}
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            fail "$path line $row has [llength $fields] fields, not [llength $names]"
-        }
-        foreach name $names field $fields {
-            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                fail "$path line $row: '$field' is not a number"
-            }
-            dict lappend columns $name [expr {double($field)}]
-        }
-    }
-    set count [expr {$row - 1}]
-    if {$count != $expected} {fail "$path holds $count samples, not $expected"}
+    if {[catch {record::load $path $expected {outp outn}} columns]} {fail $columns}
     return $columns
 }
 
