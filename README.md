@@ -69,7 +69,9 @@ other blocks from their schematics; the startup row runs the bias and OTA schema
 labels these rows "on the schematic", and its notes name clkgen, bias, ota and cmfb as simulated from their
 SPICE netlists with no layout extracted. Noise is an
 estimate from .noise at DC switch states, since ngspice has no periodic noise analysis and its devices are
-silent in transient. Worst and best are over every corner and condition that the row runs.
+silent in transient. Worst and best are over every corner and condition that the row runs. Run 7, the
+same on commit a2c7430 (a refactor of the record reader and comments since), gave the same verdicts and
+the same 247 figures.
 
 Verdicts: `signoff run signoff/boxhold.toml` ended SIGNOFF OPEN (everything that failed is in
 signoff/pending, and the planted circuit fault was caught); `signoff run signoff/sampler.toml` ended
