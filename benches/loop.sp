@@ -1,21 +1,6 @@
 loop: stability of the OTA's differential and common-mode loops in the hold network
-* The sampler in its hold state (P2 on: each hold capacitor flipped from its OTA input to the output of its
-* own side, the bottom-plate and bootstrapped switches off) is the feedback network; the OTA, the CMFB at
-* its hold state (refresh caps across the sense caps), the bias, and 1 pF per output. Each loop is broken
-* by Middlebrook's general method (a voltage and a current injection, two AC runs each):
-*   the differential loop between the sampler's XP, XN and the OTA's inputs;
-*   the output CM loop between the CMFB's VCTL2 and the OTA's; the stage-1 CM loop likewise at VCTL1.
-* Nodes that only capacitors hold at DC get bench-only DC paths through 1e12 H (over 1 Tohm above 0.2 Hz) to
-* the level their switches give (design-review finding R5): XP, XN to VCMX; VCTL2 to VCB2 + (output CM -
-* VCM) and VCTL1 to VCB1 + (stage-1 CM - VR1), the switched-capacitor CMFB's charge balance. The deck
-* prints its operating point and no figure when X is more than 50 mV off VCMX or the output common mode
-* more than 50 mV off VCM. Prints pm_diff_deg, pm_cm1_deg, pm_cm2_deg, pm_cm_deg (the lower CM margin),
-* ugf_mhz (the differential loop gain's unity-gain frequency) and gm_diff_db, the smallest gain margin of the
-* differential loop at any crossing of its wrapped phase through -180 deg up to 5 GHz (100 when there is
-* none). Each phase margin is geometric: 180 deg less the loop gain's phase at its 0 dB crossing, folded into
-* (-180, 180], so a loop whose gain is negative at DC reads its true distance from -1; each loop's DC gain
-* (dB, and its sign) is printed beside it (t0_*_db, t0_*_sign).
-* Run with: signoff sim signoff/boxhold.toml loop --corner tt
+* margins are geometric, 180 deg less the phase at the 0 dB crossing folded into (-180, 180], so a loop
+* whose gain is negative at DC reads its true distance from -1; its DC gain and sign are printed beside it
 .param speed=1
 .param vdrv={4/9*vdd}
 

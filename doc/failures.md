@@ -132,6 +132,12 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   plates of 400 fF, with the wider CMFB switches of the earlier fix, so the signal-dependent CM that a
   400 fF plate once caused with minimum switches did not come back: 7.0 mV at ff -40 C and 5.1 mV at ss
   -40 C, and sfdr_20m at ss -40 C rose from 65.9 to 72.2 dB.
+- **Hold error 12.5 mV at the crossing corner ss, 1.7 V, 100 C with resistors and capacitors low**
+  (track_hold at input CM VCM - 50 mV; 5.7 mV at VCM + 50 mV), a gain error of about 1.7 % (`make
+  crossings`). Cause: the constant-gm bias raises every current by about half when the poly resistors are
+  low (3.5 mA from the supply there), and at ss 1.7 V 100 C the OTA's stages run short of headroom. Open
+  (signoff/pending): a reference whose current follows the resistor corner less steeply, or more stage-1
+  headroom.
 - **Two signoff runs at once in one work tree returned the old design's figures.** Both write the same
   build folder. Fix: one run at a time per tree.
 - **ngspice's per-device entries in the integrated noise plot summed to 28 mV against a 198 uV total.**
