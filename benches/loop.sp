@@ -77,6 +77,7 @@ let ti = (1 - iy) / iy
 let t = ({$plot_v}.tv * ti - 1) / ({$plot_v}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180 * cph(t) / pi
+wrdata loop_diff.txt tdb tph
 meas ac ugf_diff when tdb=0
 meas ac ph_diff find tph when tdb=0
 let pm_diff_deg = 180 - abs(ph_diff - 360 * floor((ph_diff + 180) / 360))

@@ -17,6 +17,13 @@ proc spectrum {record args} {
     return [list [expr {$code ? 1 : 0}] $figures $output]
 }
 
+proc file_text {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
 proc check {name condition detail} {
     global passed failed
     if {$condition} {
@@ -46,6 +53,16 @@ check planted_hd3_hold_error [expr {$code == 0 && [near $f hold_error_mv [expr {
 lassign [spectrum hd3_70_swapped.txt -n 64 -tone 31] code f out
 check swapped_sfdr [expr {$code == 0 && [near $f sfdr_db 70.0 0.1]}] $out
 check swapped_gain [expr {$code == 0 && [near $f gain -1.0 0.001]}] $out
+
+# The bin list for plots: n/2 lines, the tone at 0 dBc, the planted spur at -70 dBc.
+set bins_path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] spectrum_bins_[pid].txt]
+lassign [spectrum hd3_70.txt -n 64 -tone 31 -bins $bins_path] code f out
+set bin_levels [dict create]
+if {$code == 0 && [file exists $bins_path]} {
+    foreach line [split [string trim [file_text $bins_path]] "\n"] {dict set bin_levels {*}$line}
+    file delete $bins_path
+}
+check bins_written [expr {[dict size $bin_levels] == 32 && [dict get $bin_levels 31] == 0.0 && abs([dict get $bin_levels 29] + 70.0) < 0.01}] $out
 
 # Two unequal spurs, in both orders: the worse one (66 dB down) is the one read, wherever it is.
 foreach {record bin} {spurs_66_at_3.txt 3 spurs_66_at_12.txt 12} {
@@ -206,12 +223,6 @@ foreach {name arguments} {
 }
 
 # power_up saves only the nodes it reads: every node of the stress probes must be among them.
-proc file_text {path} {
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
 set saved {}
 foreach file {power_up.spi stress_saves.spi} {
     foreach {line words} [regexp -all -inline -line {^save\s+(.*)$} [file_text [file join $root benches $file]]] {

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/spectrum.tcl RECORD -n N -tone K, or -tone 0 for the hold figures alone
+# usage: tclsh tools/spectrum.tcl RECORD -n N -tone K [-bins PATH], or -tone 0 for the hold figures alone
+# -bins writes each bin's power relative to the tone (bin, dBc) for the datasheet's plots
 # the DFT of outp - outn with no window, on a coherent tone ("Behavioural simulation for the synthesis of
 # fast CMOS analog-to-digital converters", chapter 3); a faulty record prints nothing and exits 1
 
@@ -23,6 +24,7 @@ proc spectrum::parse_args {argv} {
                 if {![string is integer -strict $value]} {fail "$key takes a whole number, not '$value'"}
                 dict set options [string range $key 1 end] $value
             }
+            -bins {dict set options bins $value}
             default {fail "unknown option '$key'"}
         }
     }
@@ -65,7 +67,7 @@ proc spectrum::main {argv} {
         if {![dict exists $columns vin]} {fail "-tone 0 gives time-domain figures only, and the record has no column 'vin'"}
         set figures {}
     } else {
-        set figures [spectral $columns $diff $n $tone]
+        set figures [spectral $columns $diff $n $tone [expr {[dict exists $options bins] ? [dict get $options bins] : ""}]]
     }
     if {[dict exists $columns vin]} {
         set error 0.0
@@ -85,7 +87,7 @@ proc spectrum::main {argv} {
 }
 
 # The figures of the spectrum of diff, a coherent record with its tone in bin tone.
-proc spectrum::spectral {columns diff n tone} {
+proc spectrum::spectral {columns diff n tone bins_path} {
     set bins [math::fourier::dft $diff]
     set signal [power $bins $tone $n]
     if {!($signal > 0.0)} {fail "the record has no tone at bin $tone"}
@@ -100,6 +102,13 @@ proc spectrum::spectral {columns diff n tone} {
     }
     # A spur below 1e-30 of the tone is the arithmetic's floor, not the circuit's: read it as 300 dB.
     set floor [expr {$signal * 1e-30}]
+    if {$bins_path ne ""} {
+        if {[catch {open $bins_path w} out]} {fail "can't write $bins_path"}
+        for {set j 1} {2 * $j <= $n} {incr j} {
+            puts $out [format "%d %.3f" $j [expr {10.0 * log10(max([power $bins $j $n], $floor) / $signal)}]]
+        }
+        close $out
+    }
     set figures [list \
         sfdr_db [expr {10.0 * log10($signal / max($worst, $floor))}] \
         sndr_db [expr {10.0 * log10($signal / max($spurs, $floor))}] \

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tools/plots.tcl RUNS OUT
+# draws the datasheet's curves with gnuplot from the outputs of `make plot-runs` under RUNS into OUT
+
+package require Tcl 8.6
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+proc need {path} {
+    if {![file exists $path]} {fail "missing $path (run `make plot-runs` first)"}
+    return $path
+}
+
+proc one_file {pattern} {
+    set found [glob -nocomplain $pattern]
+    if {[llength $found] != 1} {fail "expected one file matching $pattern, found [llength $found]"}
+    return [lindex $found 0]
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script 2>@1} output]} {fail "gnuplot: $output"}
+}
+
+proc write_lines {path lines} {
+    set out [open $path w]
+    puts $out [join $lines "\n"]
+    close $out
+}
+
+set style {
+set terminal pngcairo size 640,400 font "DejaVu Sans,10"
+set grid lc rgb "#d0d0d0"
+set key off
+}
+
+lassign $argv runs out
+if {$runs eq "" || $out eq ""} {fail "usage: plots.tcl RUNS OUT"}
+file mkdir $out
+set work [file join $runs plot_data]
+file mkdir $work
+
+# 20 MS/s spectrum, transistors at tt
+set held [need [one_file [file join $runs sfdr_20m spec sfdr_20m tt held.txt]]]
+set bins [file join $work sfdr_20m_bins.txt]
+if {[catch {exec tclsh tools/spectrum.tcl $held -n 64 -tone 31 -bins $bins} figures]} {fail "spectrum: $figures"}
+regexp {sfdr_db = (\S+)} $figures -> sfdr
+gnuplot "$style
+set output '[file join $out spectrum_20m.png]'
+set title 'Held output spectrum, 20 MS/s, 31/64 fs, tt (sampler extracted): SFDR [format %.1f $sfdr] dB'
+set xlabel 'bin (fs/64)'
+set ylabel 'dBc'
+set yrange \[-140:5\]
+set xrange \[0:33\]
+plot '$bins' using 1:(\$2 < -140 ? -140 : \$2) with impulses lw 3 lc rgb '#1f4e79'
+"
+
+# the model's 4096-point spectrum
+set model_held [need [one_file [file join $runs model spec model tt model_4096.txt]]]
+set model_bins [file join $work model_bins.txt]
+if {[catch {exec tclsh tools/spectrum.tcl $model_held -n 4096 -tone 1993 -bins $model_bins} figures]} {fail "spectrum: $figures"}
+regexp {sndr_db = (\S+)} $figures -> sndr
+gnuplot "$style
+set output '[file join $out spectrum_model_4096.png]'
+set title 'Model, 4096-point record with noise, 20 MS/s, tt: SNDR [format %.1f $sndr] dB'
+set xlabel 'bin (fs/4096)'
+set ylabel 'dBc'
+set yrange \[-160:5\]
+set xrange \[0:2049\]
+plot '$model_bins' using 1:2 with lines lc rgb '#1f4e79'
+"
+
+# differential loop gain in hold, 20 MS/s
+set loop [need [one_file [file join $runs loop spec loop tt* loop_diff.txt]]]
+gnuplot "$style
+set output '[file join $out loop_gain.png]'
+set title 'Differential loop gain in hold, 20 MS/s, tt (sampler extracted)'
+set logscale x
+set format x '10^{%L}'
+set xlabel 'frequency (Hz)'
+set ylabel 'gain (dB)'
+set y2label 'phase (deg)'
+set ytics nomirror
+set y2tics
+set key top right
+plot '$loop' using 1:2 with lines lw 2 lc rgb '#1f4e79' title 'gain', \
+     '$loop' using 1:4 axes x1y2 with lines lw 2 lc rgb '#c55a11' title 'phase'
+"
+
+# SFDR against the input common mode
+set sweep [need [file join $runs cm_sweep sfdr_20m.txt]]
+set points {}
+set in [open $sweep]
+foreach line [split [read $in] "\n"] {
+    if {[regexp {^sfdr_20m tt cmoff=(\S+):.*\msfdr_db=([0-9.eE+-]+)} $line -> offset value]} {
+        lappend points [format "%g %g" [expr {1000.0 * $offset}] $value]
+    }
+}
+close $in
+if {[llength $points] < 3} {fail "$sweep holds [llength $points] sweep points"}
+set sweep_data [file join $work cm_sweep.txt]
+write_lines $sweep_data $points
+gnuplot "$style
+set output '[file join $out sfdr_cm.png]'
+set title 'SFDR at 20 MS/s against the input common mode, tt (sampler extracted)'
+set xlabel 'input common mode - VCM (mV)'
+set ylabel 'SFDR (dB)'
+set yrange \[55:100\]
+plot '$sweep_data' using 1:2 with linespoints lw 2 pt 7 lc rgb '#1f4e79', 60 lc rgb '#c00000' dt 2
+"
