@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow
+.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow ctl-sim ctl-flow
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -57,3 +57,10 @@ cm-sweep: build
 # the whole circuit from a 100 us supply ramp at tt, a recorded run rather than a row
 power-up-slow:
 	$(SIGNOFF) sim signoff/boxhold.toml power_up_slow --corner tt --out build/power_up_slow
+
+# the controller's bench and reset test with the model, and its flow with OpenSTA at the slow and fast corners
+ctl-sim:
+	tclsh tools/ctl_sim.tcl build/ctl_sim
+
+ctl-flow:
+	tclsh flow/run.tcl build/ctl_flow

@@ -224,5 +224,63 @@ foreach {match node} [regexp -all -inline {v\(([^)]+)\)} [file_text [file join $
 }
 check power_up_saves_probe_nodes [expr {[llength $saved] && ![llength $unsaved]}] "not saved: [lsort -unique $unsaved]"
 
+# The controller's command scripts read their logs strictly: each figure once, the run at its end, no
+# simulator or timer error, and the router's count equal to its report. Anything else fails with no figure.
+proc figures_of {script args} {
+    global root cases
+    set words {}
+    foreach word $args {
+        lappend words [expr {[string match *.txt $word] ? [file join $cases $word] : $word}]
+    }
+    set code [catch {exec tclsh [file join $root {*}$script] {*}$words 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+    }
+    return [list [expr {$code ? 1 : 0}] $figures $output]
+}
+lassign [figures_of {tools ctl_sim.tcl} -read ctl_bench_log.txt ctl_reset_log.txt] code f out
+check ctl_sim_reads [expr {$code == 0 && [dict size $f] == 3 && [near $f failures 0 0] && [near $f checks 6490 0]
+    && [near $f reset_unknown 0 0]}] $out
+lassign [figures_of {tools ctl_sim.tcl} -read ctl_bench_log_failing.txt ctl_reset_log.txt] code f out
+check ctl_sim_passes_failures_on [expr {$code == 0 && [near $f failures 55 0] && [near $f checks 6278 0]}] $out
+foreach {name bench reset} {
+    fatal ctl_bench_log_fatal.txt ctl_reset_log.txt
+    unfinished ctl_bench_log_unfinished.txt ctl_reset_log.txt
+    twice ctl_bench_log_twice.txt ctl_reset_log.txt
+    garbled ctl_bench_log_garbled.txt ctl_reset_log.txt
+    no_checks ctl_bench_log_no_checks.txt ctl_reset_log.txt
+    vvp_error ctl_bench_log.txt ctl_reset_log_vvp_error.txt
+    reset_without_figure ctl_bench_log.txt ctl_bench_log.txt
+    missing_log ctl_bench_log.txt no_such_log.txt
+} {
+    lassign [figures_of {tools ctl_sim.tcl} -read $bench $reset] code f out
+    check "ctl_sim_refuses_$name" [expr {$code != 0 && [dict size $f] == 0}] "exit $code, printed: $out"
+}
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] "boxhold_ctl_sim_[pid]"]
+lassign [figures_of {tools ctl_sim.tcl} -model [file join $cases no_such_model.sv] $work] code f out
+check ctl_sim_refuses_missing_model [expr {$code != 0 && [dict size $f] == 0}] "exit $code, printed: $out"
+lassign [figures_of {tools ctl_sim.tcl} -params [file join $cases no_such_params.txt] $work] code f out
+check ctl_sim_refuses_missing_params [expr {$code != 0 && [dict size $f] == 0}] "exit $code, printed: $out"
+file delete -force $work
+
+lassign [figures_of {flow run.tcl} -read ctl_route_log.txt ctl_route_report_clean.txt ctl_sta_slow.txt ctl_sta_fast.txt] code f out
+check ctl_flow_reads [expr {$code == 0 && [near $f route_violations 0 0] && [near $f setup_slack_ns 37.2236 1e-6]
+    && [near $f hold_slack_ns 0.1788 1e-6] && [near $f slow_hold_slack_ns 0.8379 1e-6]}] $out
+lassign [figures_of {flow run.tcl} -read ctl_route_log_two.txt ctl_route_report_two.txt ctl_sta_fast_negative.txt ctl_sta_slow.txt] code f out
+check ctl_flow_passes_misses_on [expr {$code == 0 && [near $f route_violations 2 0] && [near $f hold_slack_ns -0.042 1e-6]}] $out
+foreach {name route report slow fast} {
+    count_not_report ctl_route_log_two.txt ctl_route_report_clean.txt ctl_sta_slow.txt ctl_sta_fast.txt
+    report_not_count ctl_route_log.txt ctl_route_report_two.txt ctl_sta_slow.txt ctl_sta_fast.txt
+    no_count ctl_route_log_no_count.txt ctl_route_report_clean.txt ctl_sta_slow.txt ctl_sta_fast.txt
+    no_report ctl_route_log.txt no_such_report.txt ctl_sta_slow.txt ctl_sta_fast.txt
+    sta_error ctl_route_log.txt ctl_route_report_clean.txt ctl_sta_slow.txt ctl_sta_error.txt
+    no_hold ctl_route_log.txt ctl_route_report_clean.txt ctl_sta_no_hold.txt ctl_sta_fast.txt
+    missing_corner ctl_route_log.txt ctl_route_report_clean.txt ctl_sta_slow.txt no_such_log.txt
+} {
+    lassign [figures_of {flow run.tcl} -read $route $report $slow $fast] code f out
+    check "ctl_flow_refuses_$name" [expr {$code != 0 && [dict size $f] == 0}] "exit $code, printed: $out"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]
