@@ -266,3 +266,21 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   written as an unevaluated sum moved the stage-1 common mode by up to 1 V before the step. Fix: 1 Gohm
   holding paths (a time constant of milliseconds on these nodes), edge times computed before the run, the
   operating point checked, and the drift before the step printed.
+
+## Controller
+
+- **Icarus 13 stopped with "Unable to bind variable" on the model's PARAMS** when the bench passed it
+  on from a parameter of its own (typed string or not). Fix: the file name comes in as a macro,
+  CTL_PARAMS, set by tools/ctl_sim.tcl with -D, and is used as a literal.
+- **The first transfer table made the model's hold gain about -5.7.** The table is the OTA's own static
+  transfer in the hold network (Vout = T(Vx), with Vout = Vs + Vx / beta), not the closed loop, and the
+  test input had given it a gain of +1. Fix: an inverting gain of 3162 (70 dB) over +-1 mV of Vx.
+- **The bench's count of samples since a request was one short for a request made at the rising edge
+  itself** (the controller samples the old level there), so "speed has not followed the request" fired
+  at offset 0 of the sweep. Fix: the count is incremented at the edge, before the request is made.
+- **The bench's reference count missed resets shorter than a clock period** (it cleared its count only
+  when it saw reset low at a rising edge), and flagged ready as late after a 100 ns reset at 5 MHz. Fix:
+  the reference is cleared on the falling edge of rst_n.
+- **OpenSTA reported two unannotated drivers on the routed controller**, the open output of the tie cell
+  and the output of a dummy load that the clock tree builder adds. flow/sta.tcl now accepts an
+  unannotated driver only where OpenSTA gives its pin no net, and fails on any other.
