@@ -17,7 +17,7 @@ export OR_SEED = 1
 export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.5
 
-# a few dozen cells: a fixed die with room for two power straps each way
+# a fixed die for a few dozen cells, with room for two power straps each way
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.3
