@@ -6,9 +6,10 @@ XMB1 VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.
 XMBP0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * replica of the stage-1 common mode
-* a quarter-width driver finger at the finger current: its larger Vsg keeps the stage-2 tail saturated at both speeds
+* 0.3 of a driver finger at the finger current: its larger Vsg keeps the stage-2 tail saturated, and no
+* less width keeps the stage-1 cascode saturated with low resistors at ss 100 C
 XMB3 VR1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XMR1 VR1 VR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMR1 VR1 VR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDR1 VDD VR1 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * stage-2 tail gate from a tail finger under a driver finger, so that the finger sees the tail's drain voltage
@@ -92,8 +93,8 @@ XRSN SN VSS VSS sky130_fd_pr__res_high_po w=5 l=2.1
 * nulling resistor: the poly part sets it at 5 MS/s, the triode part lowers it at 20 MS/s
 XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=2.85 l=5
 XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=2.85 l=5
-XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
-XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
+XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCCN OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 1.5 pF more on each output lowers the stage-2 and nulling-resistor noise

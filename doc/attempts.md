@@ -88,3 +88,30 @@ poly part).
 Attempt 5 traded 2 uV of noise for an accurate output common mode and a stage-1 CM loop that is positive
 at DC at every corner. The row is met from attempt 4 on (limit 150 uV); the plan's aim of 140 uV is not. Attempt 7 traded
 2 uV for a held CM within 10 mV at every corner.
+
+## Hold error at the crossing ss, 1.7 V, 100 C with resistors and capacitors low
+
+`make crossings` on the circuit of run 6 read 12.5 mV of hold error at this crossing with the input
+common mode at VCM - 50 mV. The constant-gm bias raises every current by about half when the poly
+resistors are low, and the operating point (loop bench's circuit, .op at the crossing) showed the stage-1
+NMOS cascode in triode (Vds 0.11 V against Vds,sat 0.19 V). The stage-1 output common mode is VR1, one
+diode-connected low-Vt PMOS below VDD, which sits 1.07 V below VDD there, so the telescopic stack had 0.31 V
+between the tail and O1 for two devices that need 0.34 V. Raising VR1 is the only knob that frees the
+stack, because the tail follows the input common mode and the stage-1 input devices already sit 40 mV
+from triode. The ceiling on VR1 is the stage-2 tail, whose Vds falls by as much as VR1 rises (0.23 V
+against 0.13 V of Vds,sat at ss_cold). Each attempt was run with `signoff sim` at the crossing
+(track_hold) and at ff_hot (noise, the binding row's worst corner).
+
+| attempt | change | hold_error at the crossing | noise at ff_hot, SPEED high | notes |
+|---|---|---|---|---|
+| 1 | VR1 diode 2.5 to 5 um, stage-2 tail and its replicas L 1 to 0.5 um | 5.99 mV | 171.6 uV (missed) | O1 0.19 V higher at the crossing; input pair's noise 52 to 74 uV |
+| 2 | VR1 diode 3.5 um, tail L back to 1 um | 6.07 mV | 154.2 uV (missed) | |
+| 3 | VR1 diode 3 um | 6.29 mV | 149.4 uV | ugf 155 MHz at ff_hot against 141 before |
+| 4 | as 3, nulling device 11 to 12 um | 6.29 mV | 147.5 uV | kept |
+
+A higher stage-1 output common mode lowers the gate drive of the triode nulling device (gate at VDD,
+source at O1), so the nulling resistance rises, the loop's unity-gain frequency rises with it, and the
+input pair's noise, integrated over that bandwidth, grows. Attempt 4 widens the nulling device by the
+ratio that its gate drive lost at ff_hot, which takes back 1.9 uV. At ss_cold the loop reads 70.3 deg of
+differential phase margin and 83.1 MHz of unity-gain frequency (69.4 deg and 82.6 MHz before), and at
+ff_hot 14.0 dB of gain margin (14.6 dB before).
