@@ -293,5 +293,25 @@ foreach {name route report slow fast} {
     check "ctl_flow_refuses_$name" [expr {$code != 0 && [dict size $f] == 0}] "exit $code, printed: $out"
 }
 
+# The datasheet's tables: a value that is not a number, a foreign header, a missing generated block or a
+# missing row each fail and leave the file as it was.
+proc tables {args} {
+    global root
+    set code [catch {exec tclsh [file join $root tools datasheet_tables.tcl] {*}$args 2>@1} output]
+    return [list [expr {$code ? 1 : 0}] $output]
+}
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] datasheet_[pid].md]
+foreach {name values target} {
+    garbled values_garbled.csv datasheet_no_block.md
+    header values_header.csv datasheet_no_block.md
+    no_block values_small.csv datasheet_no_block.md
+    no_row values_small.csv datasheet_block.md
+} {
+    file copy -force [file join $cases $target] $scratch
+    lassign [tables characteristics [file join $cases $values] "test" $scratch] code out
+    check "tables_refuse_$name" [expr {$code != 0 && [file_text $scratch] eq [file_text [file join $cases $target]]}] "exit $code: $out"
+}
+file delete $scratch
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

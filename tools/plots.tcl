@@ -79,6 +79,7 @@ set output '[file join $out loop_gain.png]'
 set title 'Differential loop gain in hold, 20 MS/s, tt (sampler extracted)'
 set logscale x
 set format x '10^{%L}'
+set xrange \[1e3:5e9\]
 set xlabel 'frequency (Hz)'
 set ylabel 'gain (dB)'
 set y2label 'phase (deg)'

@@ -1,0 +1,1 @@
+# a datasheet with no generated block
