@@ -135,9 +135,11 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
 - **Hold error 12.5 mV at the crossing corner ss, 1.7 V, 100 C with resistors and capacitors low**
   (track_hold at input CM VCM - 50 mV; 5.7 mV at VCM + 50 mV), a gain error of about 1.7 % (`make
   crossings`). Cause: the constant-gm bias raises every current by about half when the poly resistors are
-  low (3.5 mA from the supply there), and at ss 1.7 V 100 C the OTA's stages run short of headroom. Open
-  (signoff/pending): a reference whose current follows the resistor corner less steeply, or more stage-1
-  headroom.
+  low (3.5 mA from the supply there), and the stage-1 output common mode (VR1, one low-Vt PMOS diode
+  below VDD) fell to 0.63 V, which left the NMOS cascode in triode. Fix: the VR1 diode widened from 2.5 to
+  3 um (6.3 mV at the crossing) and the nulling device from 11 to 12 um, because the higher O1 lowered
+  that device's gate drive and raised the noise at ff 100 C from 145.0 to 149.4 uV (147.5 uV after).
+  The attempts are in "Attempts on missed rows", under the crossing's own heading.
 - **Two signoff runs at once in one work tree returned the old design's figures.** Both write the same
   build folder. Fix: one run at a time per tree.
 - **ngspice's per-device entries in the integrated noise plot summed to 28 mV against a 198 uV total.**
