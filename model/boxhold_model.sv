@@ -17,15 +17,16 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
     localparam real PI = 3.14159265358979;
     localparam int TRACK_STEPS = 250;
     localparam int ROWS = 1024;
-    localparam int RON = 0, PEDESTAL = 1, TRANSFER = 2, SKIPPED = 3;
+    localparam int RON = 0, PEDESTAL = 1, TRANSFER = 2, SETTLE = 3;
+    localparam int REQUIRED = 3, TABLES = 4, SKIPPED = 4;
     localparam int SCALARS = 10;
 
     // parameters from the file
     real rs, cs, beta, vcm, ugf, sr, noise_track, noise_hold, t_start, tau_bias;
     bit [SCALARS-1:0] given;
-    real table_x [0:3*ROWS-1];
-    real table_y [0:3*ROWS-1];
-    int table_rows [0:2];
+    real table_x [0:TABLES*ROWS-1];
+    real table_y [0:TABLES*ROWS-1];
+    int table_rows [0:TABLES-1];
 
     // state
     real plate_p, plate_n, last_p, last_n;
@@ -59,7 +60,7 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
     endfunction
 
     function automatic int table_index(input string name);
-        for (int t = 0; t < 3; t++)
+        for (int t = 0; t < TABLES; t++)
             if (name == table_name(t)) return t;
         return SKIPPED;
     endfunction
@@ -68,7 +69,8 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
         case (index)
             RON: return "ron";
             PEDESTAL: return "pedestal";
-            default: return "transfer";
+            TRANSFER: return "transfer";
+            default: return "settle";
         endcase
     endfunction
 
@@ -109,7 +111,7 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
         real value, x, y;
 
         given = '0;
-        for (int t = 0; t < 3; t++) table_rows[t] = 0;
+        for (int t = 0; t < TABLES; t++) table_rows[t] = 0;
         if (PARAMS == "") $fatal(1, "boxhold_model: PARAMS names no parameter file");
         file = $fopen(PARAMS, "r");
         if (file == 0) $fatal(1, "boxhold_model: cannot open the parameter file '%s'", PARAMS);
@@ -165,7 +167,7 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
             $fatal(1, "boxhold_model: %s ends inside table %s, after %0d of its %0d rows", PARAMS, name, row, count);
         for (int i = 0; i < SCALARS; i++)
             if (!given[i]) $fatal(1, "boxhold_model: %s gives no scalar %s", PARAMS, scalar_name(i));
-        for (int t = 0; t < 3; t++)
+        for (int t = 0; t < REQUIRED; t++)
             if (table_rows[t] == 0) $fatal(1, "boxhold_model: %s gives no table %s", PARAMS, table_name(t));
         if (!(cs > 0 && rs >= 0 && beta > 0 && beta <= 1 && ugf > 0 && sr > 0 && tau_bias > 0 && t_start >= 0
               && noise_track >= 0 && noise_hold >= 0))
@@ -176,9 +178,10 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
                 $fatal(1, "boxhold_model: %s: table ron has a negative resistance", PARAMS);
     end
 
-    // tables, linear between rows and flat past the ends
+    // tables, linear between rows and flat past the ends; a table not given reads 0
     function automatic real lookup(input int table_id, input real x);
         int low, high, middle, base;
+        if (table_rows[table_id] == 0) return 0.0;
         base = table_id * ROWS;
         low = 0;
         high = table_rows[table_id] - 1;
@@ -321,7 +324,7 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
             sampled = plate_p - plate_n;
             sampled = sampled + lookup(PEDESTAL, sampled);
             if (NOISE) sampled = sampled + noise_track * normal();
-            goal = held_output(sampled);
+            goal = held_output(sampled) + lookup(SETTLE, sampled);
             if (NOISE) goal = goal + noise_hold * normal();
             level = bias_now();
             slew = sr * level;

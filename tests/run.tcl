@@ -224,5 +224,53 @@ foreach {match node} [regexp -all -inline {v\(([^)]+)\)} [file_text [file join $
 }
 check power_up_saves_probe_nodes [expr {[llength $saved] && ![llength $unsaved]}] "not saved: [lsort -unique $unsaved]"
 
+# The model (model/boxhold_model.sv) on its tone bench, 64 samples at 31/64 fs, with parameter files from
+# tests/cases; returns {exit_code figures output}, the figures from the spectrum of the held record.
+proc model_run {params} {
+    global root cases
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] "boxhold_model_[pid]"]
+    file delete -force $work
+    file mkdir $work
+    set record [file join $work held.txt]
+    set sources [list [file join $root model boxhold_model.sv] [file join $root model model_tb.sv]]
+    set code [catch {
+        exec iverilog -g2012 -o [file join $work tb.vvp] "-DPARAMS=\"[file join $cases $params]\"" "-DRECORD=\"$record\"" {*}$sources 2>@1
+        exec vvp -n [file join $work tb.vvp] 2>@1
+    } output]
+    set figures [dict create]
+    if {!$code && [file exists $record]} {
+        catch {exec tclsh [file join $root tools spectrum.tcl] $record -n 64 -tone 31 2>@1} spectrum
+        foreach line [split $spectrum "\n"] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+        }
+    }
+    set written [file exists $record]
+    file delete -force $work
+    return [list [expr {$code ? 1 : 0}] $figures $output $written]
+}
+
+# Flat tables: nothing bends the transfer, so the spurs are the arithmetic's.
+lassign [model_run model_flat.txt] code f out
+check model_flat_sfdr [expr {$code == 0 && [dict exists $f sfdr_db] && [dict get $f sfdr_db] > 100}] "$out $f"
+
+# Ron = R0 (1 + a u^2) on each side: the track lag 2 (Rs + Ron) Cs du/dt carries 2 Cs R0 a u^2 du/dt, whose
+# third harmonic makes HD3 = Cs R0 a A^2 w / 16 for a differential amplitude A at w, in bin 29.
+set hd3 [expr {3e-12 * 20.0 * 4.0 * 0.7 * 0.7 * 2 * acos(-1) * 20e6 * 31 / 64.0 / 16}]
+lassign [model_run model_cubic_ron.txt] code f out
+check model_cubic_ron_hd3 [expr {$code == 0 && [near $f sfdr_db [expr {-20 * log10($hd3)}] 1.0]}] "expected [expr {-20 * log10($hd3)}] dB: $f"
+check model_cubic_ron_bin [expr {$code == 0 && [near $f spur_bin 29 0]}] $f
+
+# Parameter files that must stop the model with a message naming the fault, and leave no record.
+foreach {name params message} {
+    no_table model_no_transfer.txt {gives no table transfer}
+    short_table model_short_ron.txt {table ron has 2 of its 3 rows}
+    garbled_row model_garbled_pedestal.txt {table pedestal has 1 of its 2 rows, then '1 O'}
+    no_scalar model_no_sr.txt {gives no scalar sr}
+    no_file model_no_such_file.txt {cannot open the parameter file}
+} {
+    lassign [model_run $params] code f out written
+    check "model_refuses_$name" [expr {$code != 0 && !$written && [string first $message $out] >= 0}] "exit $code: $out"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -122,6 +122,28 @@ proc model::transfer_rows {rows limit} {
     return [lrange $rows $first $last]
 }
 
+proc model::interpolate {rows x} {
+    if {$x <= [lindex $rows 0 0]} {return [lindex $rows 0 1]}
+    if {$x >= [lindex $rows end 0]} {return [lindex $rows end 1]}
+    set low 0
+    while {[lindex $rows [expr {$low + 1}] 0] < $x} {incr low}
+    lassign [lindex $rows $low] x0 y0
+    lassign [lindex $rows [expr {$low + 1}]] x1 y1
+    return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+}
+
+# The held output that the static transfer gives for a sampled value: T(vx) = sampled + vx / beta,
+# solved by bisection as the model solves it.
+proc model::static_output {transfer beta sampled} {
+    set low [lindex $transfer 0 0]
+    set high [lindex $transfer end 0]
+    for {set i 0} {$i < 80} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[interpolate $transfer $middle] - $middle / $beta > $sampled} {set low $middle} else {set high $middle}
+    }
+    return [interpolate $transfer [expr {($low + $high) / 2}]]
+}
+
 proc model::table {name rows} {
     set lines [list "table $name [llength $rows]"]
     foreach row $rows {lappend lines [format "%.9g %.9g" {*}$row]}
@@ -183,9 +205,12 @@ proc model::main {} {
     # parameters
     set beta [dict get $noise beta]
     set pedestal {}
+    set settle {}
     foreach row $levels {
         lassign $row vin vout vx
-        lappend pedestal [list $vin [expr {$vout - $vx / $beta - $vin}]]
+        set sampled [expr {$vout - $vx / $beta}]
+        lappend pedestal [list $vin [expr {$sampled - $vin}]]
+        lappend settle [list $sampled [expr {$vout - [static_output $transfer $beta $sampled]}]]
     }
     set scalars [dict create \
         rs $rs \
@@ -200,7 +225,7 @@ proc model::main {} {
         tau_bias [dict get $bias tau_bias]]
     set lines [list "# boxhold model parameters at corner [env SIGNOFF_CORNER], written by tools/model_bench.tcl from this run's simulations"]
     dict for {name value} $scalars {lappend lines [format "%s %.9g" $name $value]}
-    lappend lines {*}[table ron $ron] {*}[table pedestal $pedestal] {*}[table transfer $transfer]
+    lappend lines {*}[table ron $ron] {*}[table pedestal $pedestal] {*}[table transfer $transfer] {*}[table settle $settle]
     set params [file join $dir params.txt]
     write_file $params "[join $lines \n]\n"
 
@@ -213,4 +238,4 @@ proc model::main {} {
     puts [format "sfdr4096_db = %.6g" [dict get $long sfdr_db]]
 }
 
-model::main
+if {[file normalize $argv0] eq [file normalize [info script]]} {model::main}

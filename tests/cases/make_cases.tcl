@@ -108,3 +108,38 @@ close $cut
 set bad [open [file join $here settle_garbled.txt] w]
 puts $bad [join [lreplace $lines 7 7 [string map {e-01 e-O1} [lindex $lines 7]]] "\n"]
 close $bad
+
+# Parameter files for the model (model/boxhold_model.sv). The flat one has a constant Ron, no pedestal and
+# a linear OTA of gain 1e4 that settles fully; the others change one thing each.
+proc model_params {name scalars tables} {
+    global here
+    set out [open [file join $here $name] w]
+    puts $out "# model parameters for tests/run.tcl"
+    foreach {key value} $scalars {puts $out "$key $value"}
+    foreach {table rows} $tables {
+        puts $out "table $table [llength $rows]"
+        foreach row $rows {puts $out [join $row " "]}
+    }
+    close $out
+}
+set flat_scalars {rs 50 cs 3e-12 beta 0.85 vcm 0.8 ugf 1e9 sr 1e10 noise_track 50e-6 noise_hold 100e-6 t_start 0 tau_bias 10e-9}
+set flat_ron {{0 20} {1.8 20}}
+set flat_pedestal {{-1 0} {1 0}}
+set flat_transfer {{-1e-3 10} {1e-3 -10}}
+model_params model_flat.txt $flat_scalars [list ron $flat_ron pedestal $flat_pedestal transfer $flat_transfer]
+# Ron = R0 (1 + a u^2), u the input's distance from vcm, R0 = 20 ohm and a = 4 /V^2, over 0.35 to 1.25 V.
+set cubic {}
+for {set i -45} {$i <= 45} {incr i} {
+    set u [expr {$i / 100.0}]
+    lappend cubic [list [format %.3f [expr {0.8 + $u}]] [format %.9g [expr {20.0 * (1 + 4.0 * $u * $u)}]]]
+}
+model_params model_cubic_ron.txt $flat_scalars [list ron $cubic pedestal $flat_pedestal transfer $flat_transfer]
+# Broken files, which the model must refuse: a table missing, a table shorter than its count, a garbled
+# row, and a scalar missing.
+model_params model_no_transfer.txt $flat_scalars [list ron $flat_ron pedestal $flat_pedestal]
+set out [open [file join $here model_short_ron.txt] w]
+puts $out "rs 50\ncs 3e-12\nbeta 0.85\nvcm 0.8\nugf 1e9\nsr 1e10\nnoise_track 50e-6\nnoise_hold 100e-6\nt_start 0\ntau_bias 10e-9"
+puts $out "table ron 3\n0 20\n1.8 20\ntable pedestal 2\n-1 0\n1 0\ntable transfer 2\n-1e-3 10\n1e-3 -10"
+close $out
+model_params model_garbled_pedestal.txt $flat_scalars [list ron $flat_ron pedestal {{-1 0} {1 O}} transfer $flat_transfer]
+model_params model_no_sr.txt [lreplace $flat_scalars 10 11] [list ron $flat_ron pedestal $flat_pedestal transfer $flat_transfer]
