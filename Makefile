@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow
+.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow model
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -33,6 +33,10 @@ build/layout/sampler.gds: layout/sampler.tcl
 
 cases:
 	tclsh tests/cases/make_cases.tcl
+
+# the model's parameters from block benches at tt, then the model on the 64- and 4096-sample records
+model: build
+	$(SIGNOFF) sim signoff/boxhold.toml model --corner tt
 
 pending:
 	@cat signoff/pending

@@ -35,9 +35,9 @@ meas tran i_again avg iota from=$&t_a to=$&tend
 let i_start = i_high * (1 - exp(-1))
 meas tran t_start63 when iota=$&i_start cross=1
 let i_down = i_high - (i_high - i_low) * (1 - exp(-1))
-meas tran t_down63 when iota=$&i_down fall=1 td=$&tdown
+meas tran t_down63 when iota=$&i_down cross=1 td=$&tdown
 let i_up = i_low + (i_again - i_low) * (1 - exp(-1))
-meas tran t_up63 when iota=$&i_up rise=1 td=$&tup
+meas tran t_up63 when iota=$&i_up cross=1 td=$&tup
 let tau_down = t_down63 - tdown
 let tau_up = t_up63 - tup
 let tau_bias = (tau_down + tau_up + abs(tau_down - tau_up)) / 2

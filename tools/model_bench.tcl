@@ -91,16 +91,17 @@ proc model::read_table {path columns count} {
     return $rows
 }
 
-# The staircase of model_steps.sp: nlevel differential levels from -high to +high, each from mid-hold of
-# the period before its sample, with 1 ns edges.
-proc model::staircase {fs nwarm nlevel high} {
+# The staircase of model_steps.sp: the differential levels in the order given, each from mid-hold of the
+# period before its sample, with 1 ns edges. The last warm-up period holds the negated first level.
+proc model::staircase {fs nwarm levels} {
     set period [expr {1.0 / $fs}]
-    set lines [list ".param nwarm=$nwarm nlevel=$nlevel" ".csparam nwarm=$nwarm" ".csparam nlevel=$nlevel"]
+    set count [llength $levels]
+    set lines [list ".param nwarm=$nwarm nlevel=$count" ".csparam nwarm=$nwarm" ".csparam nlevel=$count"]
     foreach {side sign} {p 1 n -1} {
         set points [list 0 0]
-        for {set k 0} {$k < $nlevel} {incr k} {
+        for {set k -1} {$k < $count} {incr k} {
+            set level [expr {$k < 0 ? -[lindex $levels 0] : [lindex $levels $k]}]
             set t [expr {($nwarm + $k - 0.25) * $period}]
-            set level [expr {-$high + 2.0 * $high * $k / ($nlevel - 1)}]
             lappend points [format %.6g $t] [lindex $points end] [format %.6g [expr {$t + 1e-9}]] [format %.6g [expr {$sign * $level / 2}]]
         }
         set pairs {}
@@ -108,6 +109,18 @@ proc model::staircase {fs nwarm nlevel high} {
         lappend lines "Vin$side in${side}s 0 pwl([join $pairs { }])"
     }
     return $lines
+}
+
+# Levels from -high to high in count steps, ordered so that each follows one of the other sign, as the
+# samples of a tone near Nyquist do.
+proc model::alternating {high count} {
+    set levels {}
+    for {set k 0} {$k < $count / 2} {incr k} {
+        set level [expr {$high * (1.0 - 2.0 * $k / ($count - 1))}]
+        lappend levels [expr {-$level}] $level
+    }
+    if {$count % 2} {lappend levels 0.0}
+    return $levels
 }
 
 # The DC sweep's rows over the output range, with one row past each end.
@@ -193,8 +206,8 @@ proc model::main {} {
     set ron [read_table ron.txt 2 9]
     simulate model_transfer.sp {}
     set transfer [transfer_rows [read_table transfer.txt 2 201] 1.0]
-    set steps [simulate model_steps.sp {sr_max vcm_out} [staircase 20e6 4 17 0.8]]
-    set levels [read_table steps.txt 4 17]
+    set steps [simulate model_steps.sp {sr_max vcm_out} [staircase 20e6 4 [alternating 0.8 17]]]
+    set levels [lsort -real -index 0 [read_table steps.txt 4 17]]
     set noise [simulate noise.sp {beta track_uv hold_uv}]
     set loop [simulate loop.sp {ugf_mhz}]
     set bias [simulate model_bias.sp {start_after_ramp tau_bias}]
