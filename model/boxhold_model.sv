@@ -1,12 +1,13 @@
 `timescale 1ns / 1fs
 
 // not modelled:
-// - the OTA's input capacitance and the junctions on X moving with the signal
+// - the sampled charge's dependence on the input's slope, and on the previous sample beyond what the
+//   pedestal and settle tables hold (they are measured with each level following one of the other sign)
 // - junction capacitance on the top plates (one linear cs), and the bootstrapped gate's own lag
+// - the OTA's input capacitance and the junctions on X moving with the signal
 // - the clock generator's delays: CLK falling is the sampling instant and the hold starts there
-// - second-order settling (phase margin), and the output common mode, which sits at vcm
+// - the charge sharing as the plates flip, the output common mode (held at vcm) and the CMFB
 // - offset and mismatch, and supply or temperature moving during a run
-// - dynamic feedthrough that depends on the input's slope rather than its level
 module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, parameter bit NOISE = 0) (
     input  logic clk,      // CLK: high tracks, falling edge samples, low holds
     input  logic speed,    // SPEED: 1 for 20 MS/s, 0 for 5 MS/s at a quarter of the bias

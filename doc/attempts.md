@@ -88,3 +88,28 @@ poly part).
 Attempt 5 traded 2 uV of noise for an accurate output common mode and a stage-1 CM loop that is positive
 at DC at every corner. The row is met from attempt 4 on (limit 150 uV); the plan's aim of 140 uV is not. Attempt 7 traded
 2 uV for a held CM within 10 mV at every corner.
+
+## Model agreement
+
+The goal model_sfdr_error_db bounds |model.sfdr64_db - sfdr_20m at tt| at 3 dB. The transistors give
+88.50 dB at tt, the spur in bin 29 (HD3): `signoff sim signoff/boxhold.toml sfdr_20m --corner tt` on
+commit ce368d3, extracted sampler. Each model figure below is from tools/model_bench.tcl at tt on the
+same circuit. Between attempts the transistors' record was taken apart by hand on copies of the deck
+that signoff wrote for sfdr_20m at tt, saving Vx, so that its HD3 splits into the sampled charge
+(Vout - Vx / beta at the read) and the hold's remainder (Vx / beta). On the 88.50 dB record they are
+32.7 uV at 141 deg and 18.1 uV at 14 deg (phase against three times the tone's).
+
+| attempt | change | sfdr64_db | difference | term found missing |
+|---|---|---|---|---|
+| 1 | the model as planned: Ron table, DC pedestal, DC static transfer, slewing, one-pole settling | 116.64 | 28.1 dB | the hold's remainder at the read: the output overshoots and settles slowly (Vx about +0.1 mV at 0.8 V, where DC gives -0.07 mV), 14 to 15 uV of HD3 in phase, as a tone at 3/64 fs shows on the transistors (14.1 uV) |
+| 2 | settle table: held output less the static solution at each DC level of the staircase | 93.36 | 4.9 dB | history: each sample of the record follows one of the other sign, while the staircase rose level by level |
+| 3 | the staircase's levels alternate in sign (the pedestal and settle tables measured with that history) | 91.81 | 3.3 dB | the sampled charge's dependence on the input's slope (below) |
+
+After attempt 3 the model's HD3 is 17.9 uV against the transistors' 26.3 uV. Neither the DC staircase
+(1.3 uV of HD3 in the sampled charge) nor ramps through the sampling instant from settled levels (a grid
+of five levels and five slopes up to 45 V/us on the whole circuit, whose fitted terms predict 7 uV at
+-115 deg with 4.6 uV rms of scatter) reproduce the sampled charge's 33 uV, so no slope term went into the
+model. The same deck at reltol 1e-5 and 1e-6 (in place of 1e-4) gives 91.29 and 91.41 dB, with the
+sampled charge's HD3 at 27.0 and 26.7 uV and the hold's unchanged at 18.1 uV: the 88.50 dB figure holds
+about 2.9 dB of integration error, and the model is 0.4 dB from the converged figure. The goal stays
+missed by 0.31 dB on the row as it is run.

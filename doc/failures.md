@@ -266,3 +266,18 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   written as an unevaluated sum moved the stage-1 common mode by up to 1 V before the step. Fix: 1 Gohm
   holding paths (a time constant of milliseconds on these nodes), edge times computed before the run, the
   operating point checked, and the drift before the step printed.
+
+## Model
+
+- **Icarus 13 would not compile the first model bench.** A typed string parameter takes no parameter
+  expression ('Unable to bind variable'), and `case` on a string inside a function fails at run time
+  with an operand width error. Fix: the bench passes file names as macros, and names are compared with
+  `==`.
+- **The first pedestal and hold-remainder tables came from DC levels in rising order**, so each level
+  followed a near one, where a near-Nyquist record alternates in sign. The tables moved by up to 26 uV
+  with the order. Fix: the staircase alternates in sign.
+- **The bias deck of the model bench stopped on the planted SPEED fault**, because it looked for a
+  falling crossing after SPEED fell. Fix: crossings in either direction.
+- **The transistors' SFDR at tt carries about 2.9 dB of integration error.** sfdr_20m's deck at
+  reltol 1e-4 gives 88.50 dB, the same deck at 1e-5 91.29 dB and at 1e-6 91.41 dB, all from the sampled
+  charge's HD3. Open: a tighter tolerance for the SFDR decks costs several times their run time.
