@@ -130,7 +130,9 @@ planted layout fault caught by LVS). The sampler is 263.8 x 147.1 um (38803 um2)
 | cm2_settle_5m | cm_step.cm2_settle_ns | at most 400 ns | 63.22 ns (ss_cold speed=0) | 40.35 ns | met |
 | cm1_loop_sign | loop.t0_cm1_sign | at least 1 | 1 (ff_cold speed=0) | 1 | met |
 
-The model's rows and the controller's rows are not built yet; their parts are listed in signoff/pending.
+The model's rows were not part of run 6: the command bench "model" gives them (doc/model.md, where its
+figures at tt are recorded). The controller's rows are not built yet; their parts are listed in
+signoff/pending.
 
 ### Noise split
 
@@ -207,7 +209,10 @@ in about 44 minutes. It was not run again on the present circuit.
   and the drawn sampler, runs the measurement routines' tests, then `signoff run` on every configuration
   in signoff/ and prints signoff/pending.
 - `make demo`: the whole circuit at 20 MS/s at the typical corner (track_hold and sfdr_20m).
-- `make test`: the tests of tools/ (spectrum, settling, noise split, stress probe generator).
+- `make test`: the tests of tools/ (spectrum, settling, noise split, stress probe generator) and of the
+  model (flat tables, a planted quadratic Ron, broken parameter files).
+- `make model`: the command bench "model" at tt: the model's parameters from block benches, then its
+  64- and 4096-sample records (doc/model.md).
 - `make layout`: the sampler's GDS in build/layout; `make layout-png` draws doc/layout.png from it.
 - `make probes`: the stress bench's probe and save lists, generated from the netlists.
 - `make crossings`, `make cm-sweep`, `make power-up-slow`: the recorded runs above.
@@ -225,7 +230,8 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in si
   `signoff sim signoff/boxhold.toml BENCH --corner CORNER`.
 - tools/: spectrum.tcl (held samples to SFDR, SNDR, gain, hold error), settle.tcl (samples to settle),
   noise_split.tcl (the noise bench's contributors by device), stress_probes.tcl (the stress bench's
-  probes, from the netlists).
+  probes, from the netlists), model_bench.tcl (the command of the bench "model").
+- model/: boxhold_model.sv (the real-number model) and model_tb.sv (its tone bench, for Icarus).
 - signoff/: boxhold.toml (the whole circuit, kind models, with the locked limits it includes),
   sampler.toml (the drawn sampler, kind analog), pending (the open items); sweeps/crossings.toml adds the
   crossing corners for `make crossings`.

@@ -280,4 +280,4 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   falling crossing after SPEED fell. Fix: crossings in either direction.
 - **The transistors' SFDR at tt carries about 2.9 dB of integration error.** sfdr_20m's deck at
   reltol 1e-4 gives 88.50 dB, the same deck at 1e-5 91.29 dB and at 1e-6 91.41 dB, all from the sampled
-  charge's HD3. Open: a tighter tolerance for the SFDR decks costs several times their run time.
+  charge's HD3. Open: 1e-5 on the SFDR decks took about twice their run time (5.5 against 3 minutes at tt).
