@@ -5,7 +5,7 @@
 //   pedestal and settle tables hold (they are measured with each level following one of the other sign)
 // - junction capacitance on the top plates (one linear cs), and the bootstrapped gate's own lag
 // - the OTA's input capacitance and the junctions on X moving with the signal
-// - the clock generator's delays: CLK falling is the sampling instant and the hold starts there
+// - the clock generator's delays other than t_sample: the hold starts at the sampling instant
 // - the charge sharing as the plates flip, the output common mode (held at vcm) and the CMFB
 // - offset and mismatch, and supply or temperature moving during a run
 module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, parameter bit NOISE = 0) (
@@ -20,10 +20,10 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
     localparam int ROWS = 1024;
     localparam int RON = 0, PEDESTAL = 1, TRANSFER = 2, SETTLE = 3;
     localparam int REQUIRED = 3, TABLES = 4, SKIPPED = 4;
-    localparam int SCALARS = 10;
+    localparam int SCALARS = 11, REQUIRED_SCALARS = 10;
 
     // parameters from the file
-    real rs, cs, beta, vcm, ugf, sr, noise_track, noise_hold, t_start, tau_bias;
+    real rs, cs, beta, vcm, ugf, sr, noise_track, noise_hold, t_start, tau_bias, t_sample;
     bit [SCALARS-1:0] given;
     real table_x [0:TABLES*ROWS-1];
     real table_y [0:TABLES*ROWS-1];
@@ -56,7 +56,8 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
             6: return "noise_track";
             7: return "noise_hold";
             8: return "t_start";
-            default: return "tau_bias";
+            9: return "tau_bias";
+            default: return "t_sample";
         endcase
     endfunction
 
@@ -87,6 +88,7 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
             7: noise_hold = value;
             8: t_start = value;
             9: tau_bias = value;
+            10: t_sample = value;
         endcase
         given[index] = 1'b1;
     endtask
@@ -112,6 +114,7 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
         real value, x, y;
 
         given = '0;
+        t_sample = 0;
         for (int t = 0; t < TABLES; t++) table_rows[t] = 0;
         if (PARAMS == "") $fatal(1, "boxhold_model: PARAMS names no parameter file");
         file = $fopen(PARAMS, "r");
@@ -166,12 +169,12 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
 
         if (table_id >= 0)
             $fatal(1, "boxhold_model: %s ends inside table %s, after %0d of its %0d rows", PARAMS, name, row, count);
-        for (int i = 0; i < SCALARS; i++)
+        for (int i = 0; i < REQUIRED_SCALARS; i++)
             if (!given[i]) $fatal(1, "boxhold_model: %s gives no scalar %s", PARAMS, scalar_name(i));
         for (int t = 0; t < REQUIRED; t++)
             if (table_rows[t] == 0) $fatal(1, "boxhold_model: %s gives no table %s", PARAMS, table_name(t));
         if (!(cs > 0 && rs >= 0 && beta > 0 && beta <= 1 && ugf > 0 && sr > 0 && tau_bias > 0 && t_start >= 0
-              && noise_track >= 0 && noise_hold >= 0))
+              && noise_track >= 0 && noise_hold >= 0 && t_sample >= 0))
             $fatal(1, "boxhold_model: %s: a scalar is out of range (cs, ugf, sr, tau_bias above 0, beta up to 1, the rest at least 0)",
                    PARAMS);
         for (int i = 0; i < table_rows[RON]; i++)
@@ -314,11 +317,12 @@ module boxhold_model #(parameter string PARAMS = "", parameter int SEED = 1, par
         end
     end
 
-    // sampling instant, then the hold
+    // sampling instant t_sample after CLK falls, then the hold
     always @(negedge clk) begin : hold_phase
         real sampled, level;
-        disable track_phase;
-        if (tracking) begin
+        if (t_sample > 0) #(t_sample * 1.0e9);
+        if (tracking && clk === 1'b0) begin
+            disable track_phase;
             advance_plates();
             tracking = 0;
             if (rise_time >= 0) step_ns = ($realtime - rise_time) / TRACK_STEPS;

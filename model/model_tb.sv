@@ -62,7 +62,7 @@ module model_tb #(parameter int SEED = 1,
         #(start);
         for (int k = -WARM; k < SAMPLES; k++) begin
             #(PERIOD / 2);
-            if (k >= 0) vin[k] = 2 * tone_at($realtime);
+            if (k >= 0) vin[k] = 2 * tone_at($realtime + dut.t_sample * 1.0e9);
             #(PERIOD / 2 - 1.0);
             if (k >= 0) begin
                 held_p[k] = outp;

@@ -219,8 +219,10 @@ proc model::main {} {
     set beta [dict get $noise beta]
     set pedestal {}
     set settle {}
+    set delay 0.0
     foreach row $levels {
-        lassign $row vin vout vx
+        lassign $row vin vout vx sample_delay
+        set delay [expr {$delay + $sample_delay / [llength $levels]}]
         set sampled [expr {$vout - $vx / $beta}]
         lappend pedestal [list $vin [expr {$sampled - $vin}]]
         lappend settle [list $sampled [expr {$vout - [static_output $transfer $beta $sampled]}]]
@@ -235,7 +237,8 @@ proc model::main {} {
         noise_track [expr {[dict get $noise track_uv] * 1e-6}] \
         noise_hold [expr {[dict get $noise hold_uv] * 1e-6}] \
         t_start [expr {max(0.0, [dict get $bias start_after_ramp] - [dict get $bias tau_bias])}] \
-        tau_bias [dict get $bias tau_bias]]
+        tau_bias [dict get $bias tau_bias] \
+        t_sample $delay]
     set lines [list "# boxhold model parameters at corner [env SIGNOFF_CORNER], written by tools/model_bench.tcl from this run's simulations"]
     dict for {name value} $scalars {lappend lines [format "%s %.9g" $name $value]}
     lappend lines {*}[table ron $ron] {*}[table pedestal $pedestal] {*}[table transfer $transfer] {*}[table settle $settle]

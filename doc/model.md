@@ -28,7 +28,7 @@ In track each plate follows its own input through the switch:
 It is integrated over 250 steps of the previous track phase, exactly for an input that is linear within
 a step. Each track phase starts with the plate at its own output, as the flip leaves it.
 
-At the falling edge of CLK the sampled differential value is
+At the sampling instant, t_sample after CLK falls, the sampled differential value is
 
     Vs = Vc,p - Vc,n + pedestal(Vc,p - Vc,n)
 
@@ -65,6 +65,7 @@ short or garbled file, table or scalar stops the simulation with $fatal and a me
 | noise_hold | V rms | hold noise at the output | noise: hold term | 108.8 uV |
 | t_start | s | enable to the bias starting | model_bias: 63 % of the OTA current after a 2 us ramp, less tau_bias | 1.398 us |
 | tau_bias | s | bias settling after a SPEED change | model_bias: 63 % after each SPEED step, the slower | 34.4 ns |
+| t_sample (optional) | s | CLK falling to the sampling instant | model_steps: P1E's fall after CLK's, at 50 % | 0.503 ns |
 | ron (table) | V to ohm | bootstrapped switch on-resistance against its input | model_switch: nine levels, 0.1 V across the switch in series with the flip switch | 21.67 to 21.97 ohm |
 | pedestal (table) | V to V | sampled differential value less the input, at DC | model_steps: Vout - Vx / beta at the read, 17 levels | 1.41 to 1.51 mV |
 | transfer (table) | V to V | OTA static transfer, differential X to differential output | model_transfer: DC sweep of X, common-mode loops closed at DC | A0 81.4 dB |
@@ -80,7 +81,8 @@ history: from ascending levels they differ by up to 26 uV.
 decks model_switch, model_transfer, model_steps and model_bias and the project's noise and loop benches
 on the corner's models and netlists (the sampler from its extraction), writes params.txt in the run
 folder and runs the model twice. The first run is the record of sfdr_20m (31/64 fs, 1.4 Vpp differential,
-4 warm-up and 64 held samples, read 1 ns before CLK rises) without noise and prints sfdr64_db. The second
+4 warm-up and 64 held samples, read 1 ns before CLK rises, the input column at the sampling instant)
+without noise and prints sfdr64_db. The second
 is a 4096-point record at 1983/4096 fs with noise and prints sndr4096_db and sfdr4096_db. tools/spectrum.tcl
 reads both records, and held4096.txt stays in the run folder. At tt the command takes about 5 minutes.
 
