@@ -105,11 +105,13 @@ that signoff wrote for sfdr_20m at tt, saving Vx, so that its HD3 splits into th
 | 2 | settle table: held output less the static solution at each DC level of the staircase | 93.36 | 4.9 dB | history: each sample of the record follows one of the other sign, while the staircase rose level by level |
 | 3 | the staircase's levels alternate in sign (the pedestal and settle tables measured with that history) | 91.81 | 3.3 dB | the sampled charge's dependence on the input's slope (below) |
 
-After attempt 3 the model's HD3 is 17.9 uV against the transistors' 26.3 uV. Neither the DC staircase
+Attempt 3 was run on commit f24b1a1. Commit 2302699 then samples t_sample (0.503 ns) after CLK falls, as
+P1E does, which moves only the record's phase: 91.84 dB, 3.34 dB from the transistors. The model's HD3
+is 17.9 uV against the transistors' 26.3 uV. Neither the DC staircase
 (1.3 uV of HD3 in the sampled charge) nor ramps through the sampling instant from settled levels (a grid
 of five levels and five slopes up to 45 V/us on the whole circuit, whose fitted terms predict 7 uV at
 -115 deg with 4.6 uV rms of scatter) reproduce the sampled charge's 33 uV, so no slope term went into the
 model. The same deck at reltol 1e-5 and 1e-6 (in place of 1e-4) gives 91.29 and 91.41 dB, with the
 sampled charge's HD3 at 27.0 and 26.7 uV and the hold's unchanged at 18.1 uV: the 88.50 dB figure holds
 about 2.9 dB of integration error, and the model is 0.4 dB from the converged figure. The goal stays
-missed by 0.31 dB on the row as it is run.
+missed by 0.34 dB on the row as it is run.

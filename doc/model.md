@@ -88,16 +88,16 @@ reads both records, and held4096.txt stays in the run folder. At tt the command 
 
 ## Results
 
-From `signoff sim signoff/boxhold.toml model --corner tt` on commit f24b1a1 (the model, on parameters from
+From `signoff sim signoff/boxhold.toml model --corner tt` on commit 2302699 (the model, on parameters from
 the extracted sampler and the schematics of the other blocks), and sfdr_20m at tt on the extraction:
 
 | figure | model | transistors |
 |---|---|---|
-| SFDR, 64 samples at 31/64 fs | 91.81 dB (bin 29) | 88.50 dB (bin 29, sfdr_20m at tt) |
+| SFDR, 64 samples at 31/64 fs | 91.84 dB (bin 29) | 88.50 dB (bin 29, sfdr_20m at tt) |
 | SNDR, 4096 samples with noise | 72.35 dB | |
-| SFDR, 4096 samples with noise | 91.48 dB | |
+| SFDR, 4096 samples with noise | 91.61 dB | |
 
-The goal model_sfdr_error_db is 3.31 dB against a bound of 3 dB, after three recorded attempts
+The goal model_sfdr_error_db is 3.34 dB against a bound of 3 dB, after three recorded attempts
 (doc/attempts.md, "Model agreement"). The transistors' figure depends on the integration tolerance of
 the sfdr_20m deck (reltol 1e-4). The deck that signoff wrote for it at tt, run again by hand with only
 the tolerance changed, gives 91.29 dB at 1e-5 and 91.41 dB at 1e-6, within 0.4 dB of the model. The part
