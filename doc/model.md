@@ -52,6 +52,7 @@ noise_hold on the held value.
 The file holds `#` comments, scalars as `name value` in SI units and tables as `table NAME N` followed by
 exactly N rows `x y` with x rising. Tables are linear between rows and flat past their ends. A missing,
 short or garbled file, table or scalar stops the simulation with $fatal and a message that names it.
+The table settle and the scalar t_sample may be left out, and then read 0. Other names are read past.
 
 | name | unit | meaning | measured by (tt, run below) | tt |
 |---|---|---|---|---|
