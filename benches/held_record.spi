@@ -1,25 +1,5 @@
-* held_record.spi: the whole circuit driven as the architecture's bench table says, and its held samples.
-* Included (after its parameters) by track_hold, sfdr_20m, sfdr_5m and offset; signoff reads it into
-* each deck, so run those decks with `signoff sim`.
-*
-* Parameters that the including deck sets:
-*   fs      sample rate (Hz); CLK is high (track, P1) in the first half of each period
-*   speed   1 = 20 MS/s bias, 0 = 5 MS/s (a row's `at` may set it)
-*   ftone   the input tone as a fraction of fs (31/64, 7/64), amp its peak a side (V)
-*   nwarm   samples before the record; ns samples in the record
-*   ncm     1: one run at the corner's nominal VCM; 2: two runs, at VCM - 50 mV and VCM + 50 mV
-*   coherent  1 where the record holds whole tone periods (or no tone), so its mean is the DC offset
-*
-* Sources: VDD from {vdd}; CLK through 50 ohm with 0.2 ns edges, starting high so that the operating
-* point is in track; SPEED from {speed*vdd} through 1 kohm; INP, INN from 50 ohm, in antiphase on the
-* input common mode 4/9 vdd (+ cmoff); 1 pF on each output for the next stage.
-*
-* Each held sample: t_s is the k-th falling crossing of P1E through vdd/2 (the sampling instant), the
-* input is read there at the sources (the driver's open-circuit voltage, so the 50 ohm lag counts as
-* error), and the held outputs and VCM are read 1 ns before the next falling crossing of P2. The record
-* goes to held.txt (ncm 1) or held_lo.txt and held_hi.txt (ncm 2) for tools/spectrum.tcl, and the deck
-* prints idd_ma (average supply current over the record) and, where the record is coherent, offset_mv
-* (the mean of its differential samples: the DC offset).
+* set by the including deck: fs, speed, ftone, amp, nwarm, ns, ncm, coherent
+* the input is read at the sources, so the 50 ohm lag counts as hold error
 
 .param cmoff=0
 .param tper={1/fs}

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# make_cases.tcl: writes the records in tests/cases/ that the spectrum routine's tests read.
-# The records are generated files, committed beside this generator: run it again after a change
-# (tclsh tests/cases/make_cases.tcl) and commit what it writes. Each record has the layout that the
-# benches write with ngspice's wrdata (wr_vecnames, wr_singlescale): a header "k outp outn vin vcm",
-# then one row per held sample.
+# writes the generated records in tests/cases/ that the tests read; commit what it writes
 
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1.0)}]
