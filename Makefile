@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow ctl-sim ctl-flow plot-runs plots datasheet model
+.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow ctl-sim ctl-flow plots datasheet model
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -69,15 +69,9 @@ ctl-sim:
 ctl-flow:
 	tclsh flow/run.tcl build/ctl_flow
 
-# the runs that the datasheet's curves are drawn from, all at tt on the extracted sampler
-plot-runs: build cm-sweep
-	$(SIGNOFF) sim signoff/boxhold.toml sfdr_20m --corner tt --out build/plots/sfdr_20m
-	$(SIGNOFF) sim signoff/boxhold.toml loop --corner tt --at speed=1 --out build/plots/loop
-	$(SIGNOFF) sim signoff/boxhold.toml model --corner tt --out build/plots/model
-	rm -rf build/plots/cm_sweep && cp -r build/cm_sweep build/plots/cm_sweep
-
+# the datasheet's curves from the last whole sign-off run and the common-mode sweep
 plots:
-	tclsh tools/plots.tcl build/plots doc
+	tclsh tools/plots.tcl build/signoff/boxhold build/cm_sweep/sfdr_20m.txt doc
 
 # the datasheet's characteristics and the README's results from a whole sign-off run, named by RUN
 datasheet:

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/plots.tcl RUNS OUT
-# draws the datasheet's curves with gnuplot from the outputs of `make plot-runs` under RUNS into OUT
+# usage: tclsh tools/plots.tcl RUN_DIR CM_SWEEP OUT
+# draws the datasheet's curves with gnuplot into OUT from a whole sign-off run's folder (its spec/ holds
+# the sfdr_20m, loop and model runs at tt) and the output of `make cm-sweep`
 
 package require Tcl 8.6
 
@@ -10,7 +11,7 @@ proc fail {message} {
 }
 
 proc need {path} {
-    if {![file exists $path]} {fail "missing $path (run `make plot-runs` first)"}
+    if {![file exists $path]} {fail "missing $path"}
     return $path
 }
 
@@ -36,14 +37,14 @@ set grid lc rgb "#d0d0d0"
 set key off
 }
 
-lassign $argv runs out
-if {$runs eq "" || $out eq ""} {fail "usage: plots.tcl RUNS OUT"}
+lassign $argv runs sweep out
+if {$out eq ""} {fail "usage: plots.tcl RUN_DIR CM_SWEEP OUT"}
 file mkdir $out
-set work [file join $runs plot_data]
+set work [file join build plot_data]
 file mkdir $work
 
 # 20 MS/s spectrum, transistors at tt
-set held [need [one_file [file join $runs sfdr_20m spec sfdr_20m tt held.txt]]]
+set held [need [one_file [file join $runs spec sfdr_20m tt held.txt]]]
 set bins [file join $work sfdr_20m_bins.txt]
 if {[catch {exec tclsh tools/spectrum.tcl $held -n 64 -tone 31 -bins $bins} figures]} {fail "spectrum: $figures"}
 regexp {sfdr_db = (\S+)} $figures -> sfdr
@@ -58,9 +59,9 @@ plot '$bins' using 1:(\$2 < -140 ? -140 : \$2) with impulses lw 3 lc rgb '#1f4e7
 "
 
 # the model's 4096-point spectrum
-set model_held [need [one_file [file join $runs model spec model tt model_4096.txt]]]
+set model_held [need [one_file [file join $runs spec model tt held4096.txt]]]
 set model_bins [file join $work model_bins.txt]
-if {[catch {exec tclsh tools/spectrum.tcl $model_held -n 4096 -tone 1993 -bins $model_bins} figures]} {fail "spectrum: $figures"}
+if {[catch {exec tclsh tools/spectrum.tcl $model_held -n 4096 -tone 1983 -bins $model_bins} figures]} {fail "spectrum: $figures"}
 regexp {sndr_db = (\S+)} $figures -> sndr
 gnuplot "$style
 set output '[file join $out spectrum_model_4096.png]'
@@ -73,7 +74,7 @@ plot '$model_bins' using 1:2 with lines lc rgb '#1f4e79'
 "
 
 # differential loop gain in hold, 20 MS/s
-set loop [need [one_file [file join $runs loop spec loop tt* loop_diff.txt]]]
+set loop [need [one_file [file join $runs spec loop tt_speed_1* loop_diff.txt]]]
 gnuplot "$style
 set output '[file join $out loop_gain.png]'
 set title 'Differential loop gain in hold, 20 MS/s, tt (sampler extracted)'
@@ -91,7 +92,7 @@ plot '$loop' using 1:2 with lines lw 2 lc rgb '#1f4e79' title 'gain', \
 "
 
 # SFDR against the input common mode
-set sweep [need [file join $runs cm_sweep sfdr_20m.txt]]
+need $sweep
 set points {}
 set in [open $sweep]
 foreach line [split [read $in] "\n"] {
