@@ -63,7 +63,7 @@ proc label_on {text layer x y {size 0.3}} {
 # channel: one horizontal metal3 track a net, joined by metal2 drops
 
 set pitch 0.8
-set channel {VSS P1 P1E IN OUT bot g ng gd VCMX nx XP gd2 XN n1 OUTX md P2 p1n P2B x P1EB ct VDD}
+set channel {VSS P1 P1E IN OUT bot g ng gd VCMX nx xb XP gd2 XN n1 OUTX md P2 p1n P2B x P1EB ct VDD}
 set i 0
 foreach net $channel {
     set track($net) [expr {$i * $pitch}]
@@ -329,8 +329,10 @@ set clearance 1.4
 # substrate NMOS, bulk at VSS. The devices gated by P1 come last, right of every logic node's drop,
 # so no drop of a logic node crosses the P1 track.
 lassign [row 2.0 $nrow 1 {
-    XM18  sky130_fd_pr__nfet_01v8     0.42 0.15 1 {x md nx VSS}
-    XM19  sky130_fd_pr__nfet_01v8     0.42 0.15 1 {nx p1n VSS VSS}
+    XM18  sky130_fd_pr__nfet_01v8_lvt 1    0.5  1 {x md nx VSS}
+    XM19  sky130_fd_pr__nfet_01v8_lvt 4    0.5  1 {nx p1n VSS VSS}
+    XMNX  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {xb x VSS VSS}
+    XM20  sky130_fd_pr__nfet_01v8_lvt 0.42 0.5  1 {gd xb VSS VSS}
     XM10  sky130_fd_pr__nfet_01v8     1    0.15 1 {gd p1n gd2 VSS}
     XM11  sky130_fd_pr__nfet_01v8     4    0.15 1 {gd2 md bot VSS}
     XMD   sky130_fd_pr__nfet_01v8     12   0.15 2 {bot md VSS VSS}
@@ -346,7 +348,7 @@ lassign [row [expr {$x + $gap}] $nrow 1 {
 set margin 1.8
 set left [expr {$x + 2.0}]
 lassign [row [expr {$left + $margin}] $nrow 1 {
-    XM7   sky130_fd_pr__nfet_01v8     8    0.5  2 {g VDD gd gd}
+    XM7   sky130_fd_pr__nfet_01v8_lvt 8    0.5  2 {g VDD gd gd}
 }] x depth
 deep_well $left [expr {$nrow - $depth - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
 
@@ -359,33 +361,35 @@ lassign [row [expr {$left + $margin}] $nrow 1 {
 deep_well $left [expr {$nrow - $depth - $margin}] [expr {$x + $margin}] [expr {$nrow + $margin}] 1
 set right [expr {$x + $margin + 1.0}]
 
-# PMOS, n-wells at VDD, the two on P1 clear of the logic nodes' tracks, then the three on ct.
+# PMOS, n-wells at VDD, the two on P1 clear of the logic nodes' tracks, then the four on ct.
 # The two on P1 take it from a short track of their own under VDD (the sampler's P1EB track
 # outside this cell), tied down to P1 beside them. Drops from them to the P1 track would run
 # along the inverter's p1n drop.
 set track(P1top) $track(P1EB)
 lassign [row 2.0 $prow -1 {
-    XMP18 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x p1n VDD VDD}
-    XMP19 sky130_fd_pr__pfet_01v8     0.42 0.15 1 {x md VDD VDD}
+    XMP18 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {x p1n VDD VDD}
+    XMP19 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {x md VDD VDD}
+    XMPX  sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {xb x VDD VDD}
     XMP12 sky130_fd_pr__pfet_01v8     2    0.15 1 {ng x VDD VDD}
-    XMP15 sky130_fd_pr__pfet_01v8     1    0.15 1 {md gd VDD VDD}
+    XMP15 sky130_fd_pr__pfet_01v8_lvt 2    0.35 1 {md gd VDD VDD}
 }] x
 set logic_end 0
-foreach net {nx gd2 n1 md x} {
+foreach net {nx xb gd2 n1 md x} {
     set logic_end [expr {max($logic_end, [lindex $span($net) 1])}]
 }
 lassign [row [expr {max($x + $gap, $logic_end + 1.5)}] $prow -1 {
-    XMP13 sky130_fd_pr__pfet_01v8     0.42 0.25 1 {md P1top VDD VDD}
-    XMPI  sky130_fd_pr__pfet_01v8     1    0.15 1 {p1n P1top VDD VDD}
+    XMP13 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {md P1top VDD VDD}
+    XMPI  sky130_fd_pr__pfet_01v8_lvt 2    0.35 1 {p1n P1top VDD VDD}
 }] x
 set x [tie P1 P1top [expr {$x + 0.6}]]
 row [expr {$x + $gap}] $prow -1 {
     XMP12b sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {ng g ct ct}
-    XMPRE sky130_fd_pr__pfet_01v8_lvt 4    0.35 1 {VDD g ct ct}
+    XMP21 sky130_fd_pr__pfet_01v8_lvt 2    0.35 1 {bot ct ct ct}
+    XMPRE sky130_fd_pr__pfet_01v8_lvt 8    0.35 1 {VDD g ct ct}
     XMT   sky130_fd_pr__pfet_01v8_lvt 16   0.35 4 {g ng ct ct}
 }
 
-# bootstrap capacitors, ct on capm, and the p1n load
+# bootstrap capacitors, ct on capm, and the loads on p1n, x and ct
 set cap_y [expr {$prow + 7.0 + 10.2}]
 foreach {name cx} [list XCB1 [expr {$right - 36.0}] XCB2 [expr {$right - 12.0}]] {
     lassign [mim $name 20 $cx $cap_y] top strip bottom
@@ -395,6 +399,11 @@ foreach {name cx} [list XCB1 [expr {$right - 36.0}] XCB2 [expr {$right - 12.0}]]
 lassign [mim XCI 3.1 4.0 [expr {$prow + 9.0}]] top strip bottom
 riser p1n 4.0 [expr {$prow + 9.0}]
 riser VSS $strip [expr {$prow + 9.0}] 0.48
+foreach {name size cx net plate} {XCX 2.5 10.0 x VSS XCV 4.0 17.0 ct VDD} {
+    lassign [mim $name $size $cx [expr {$prow + 9.0}]] top strip bottom
+    riser $net $cx [expr {$prow + 9.0}]
+    riser $plate $strip [expr {$prow + 9.0}] 0.48
+}
 
 foreach net {VDD VSS P1 IN OUT} {
     reach $net $right
