@@ -43,35 +43,27 @@ file mkdir $out
 set work [file join build plot_data]
 file mkdir $work
 
-# 20 MS/s spectrum, transistors at tt
-set held [need [one_file [file join $runs spec sfdr_20m tt held.txt]]]
-set bins [file join $work sfdr_20m_bins.txt]
-if {[catch {exec tclsh tools/spectrum.tcl $held -n 64 -tone 31 -bins $bins} figures]} {fail "spectrum: $figures"}
-regexp {sfdr_db = (\S+)} $figures -> sfdr
-gnuplot "$style
-set output '[file join $out spectrum_20m.png]'
-set title 'Held output spectrum, 20 MS/s, 31/64 fs, tt (sampler extracted): SFDR [format %.1f $sfdr] dB'
-set xlabel 'bin (fs/64)'
+# a held record's spectrum as dBc against bin; returns the spectrum routine's figure NAME
+proc spectrum_plot {record n tone name title floor style_line} {
+    global style work out
+    set bins [file join $work "bins_$n.txt"]
+    if {[catch {exec tclsh tools/spectrum.tcl $record -n $n -tone $tone -bins $bins} figures]} {fail "spectrum: $figures"}
+    if {![regexp "$name = (\\S+)" $figures -> value]} {fail "spectrum printed no $name"}
+    gnuplot "$style
+set output '[file join $out [lindex $title 0]]'
+set title '[lindex $title 1]: [string toupper [string map {_db {}} $name]] [format %.1f $value] dB'
+set xlabel 'bin (fs/$n)'
 set ylabel 'dBc'
-set yrange \[-140:5\]
-set xrange \[0:33\]
-plot '$bins' using 1:(\$2 < -140 ? -140 : \$2) with impulses lw 3 lc rgb '#1f4e79'
+set yrange \[$floor:5\]
+set xrange \[0:[expr {$n / 2 + 1}]\]
+plot '$bins' using 1:(\$2 < $floor ? $floor : \$2) $style_line lc rgb '#1f4e79'
 "
+}
 
-# the model's 4096-point spectrum
-set model_held [need [one_file [file join $runs spec model tt held4096.txt]]]
-set model_bins [file join $work model_bins.txt]
-if {[catch {exec tclsh tools/spectrum.tcl $model_held -n 4096 -tone 1983 -bins $model_bins} figures]} {fail "spectrum: $figures"}
-regexp {sndr_db = (\S+)} $figures -> sndr
-gnuplot "$style
-set output '[file join $out spectrum_model_4096.png]'
-set title 'Model, 4096-point record with noise, 20 MS/s, tt: SNDR [format %.1f $sndr] dB'
-set xlabel 'bin (fs/4096)'
-set ylabel 'dBc'
-set yrange \[-160:5\]
-set xrange \[0:2049\]
-plot '$model_bins' using 1:2 with lines lc rgb '#1f4e79'
-"
+spectrum_plot [need [one_file [file join $runs spec sfdr_20m tt held.txt]]] 64 31 sfdr_db \
+    {spectrum_20m.png {Held output spectrum, 20 MS/s, 31/64 fs, tt (sampler extracted)}} -140 {with impulses lw 3}
+spectrum_plot [need [one_file [file join $runs spec model tt held4096.txt]]] 4096 1983 sndr_db \
+    {spectrum_model_4096.png {Model, 4096-point record with noise, 20 MS/s, tt}} -160 {with lines}
 
 # differential loop gain in hold, 20 MS/s
 set loop [need [one_file [file join $runs spec loop tt_speed_1* loop_diff.txt]]]
