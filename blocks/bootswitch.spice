@@ -1,8 +1,9 @@
 .subckt bootswitch VDD VSS IN OUT P1 P1B
 
 * main switch and well lift
+* 36 um rather than 30, to take back the track lag that the kick capacitor on OUT adds
 XMS  OUT g IN bot sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=6.96 as=6.96 pd=50.32 ps=50.32
-* weak on purpose: the well must reach IN only after OUT has
+* weak on purpose, so that the well reaches IN only after OUT has
 XMB  bot g IN bot sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bootstrap capacitor

@@ -1,16 +1,16 @@
 .subckt sampler VDD VSS INP INN XP XN OUTP OUTN VCMX P1 P1B P1E P1EB P2 P2B
 
-* bootstrapped input switches
+* input switches
 XBSP VDD VSS INP TPP P1 P1B bootswitch
 XBSN VDD VSS INN TPN P1 P1B bootswitch
 
-* p1e kick compensation: P1EB falls as P1E rises and pulls the floating top plate down by about
-* what the bottom-plate switches' overlap pushes it up, which keeps the bootswitch under 1.95 V
+* kick compensation
+* P1EB falls as P1E rises and takes back the charge that the bottom-plate switches push onto the top plates
 XCKP P1EB TPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCKN P1EB TPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* sampling capacitors, 3 pF a side from the track-noise budget; six 0.5 pF units a side, one
-* instance each for the common-centroid array; capm (c0) on the OTA input, where parasitics cost beta
+* sampling capacitors, capm on the OTA input
+* one instance a unit, for the common-centroid array
 XCSP1 XP TPP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCSP2 XP TPP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCSP3 XP TPP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -24,9 +24,8 @@ XCSN4 XN TPN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCSN5 XN TPN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCSN6 XN TPN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* bottom-plate switches, p-well at VCMX
-* no dummies: the three switches are alike, so their charge lands as a common-mode step, and dummies
-* would add 0.25 pF to each input and cost beta
+* bottom-plate switches
+* no dummies: the three inject alike, so their charge is a common-mode step
 XMBP XP P1E VCMX VCMX sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XMBN XN P1E VCMX VCMX sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XMBX XP P1E XN VCMX sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9

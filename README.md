@@ -232,4 +232,5 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in si
 - tests/: the tools' tests (tests/run.tcl), their records (tests/cases/) and the planted faults
   (tests/faults/).
 - doc/: design_review.rst (the review's cases and what covers each), failures.md (design failures met),
-  attempts.md (attempts on missed rows).
+  attempts.md (attempts on missed rows), sampler.md (the sampler and its bootstrapped switch, as a
+  reference).

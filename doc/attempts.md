@@ -88,3 +88,52 @@ poly part).
 Attempt 5 traded 2 uV of noise for an accurate output common mode and a stage-1 CM loop that is positive
 at DC at every corner. The row is met from attempt 4 on (limit 150 uV); the plan's aim of 140 uV is not. Attempt 7 traded
 2 uV for a held CM within 10 mV at every corner.
+
+## Power-up forward bias
+
+Row power_up_fwd bounds the largest junction forward bias in the bootswitch during the 2 us supply ramp
+and the samples after it, at 0.3 V. Run 6 read 1.042 V at ss_cold and 0.324 V at best, on the drain of
+MPRE to its n-well at ct and on the p-well at bot to IN. Attempts 1 and 2 were judged in a scratch copy
+of the power_up deck that stops at 2.4 us (the ramp and the first eight samples), with the sampler and
+every other block from their schematics. The same scratch deck read the circuit of run 6 as attempt 0.
+Attempt 3 is the circuit of commit cbd89ac, run through `signoff sim signoff/boxhold.toml power_up` at
+each corner on the extracted sampler. Figures are fwd_v in volts.
+
+| attempt | change | ss_cold | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 0 | circuit of run 6 (scratch deck) | 1.003 | 0.840 | 0.773 | 0.774 | 0.333 |
+| 1 | low-Vt pull-ups on md and x (scratch deck) | 0.967 | 0.431 | 0.400 | 0.585 | 0.193 |
+| 2 | gate discharge on the complement of x before MD takes bot, clamp of bot to ct, wide low-Vt x stack (scratch deck) | 0.275 | 0.244 | 0.216 | 0.250 | 0.172 |
+| 3 | attempt 2 with the x stack narrowed and the kicks on md and x absorbed (extracted sampler) | **0.356** | 0.268 | 0.229 | 0.272 | 0.243 |
+
+Attempt 1 made MP13, MP15, MP18 and MP19 low-Vt. It did not hold the well. While the clock generator
+starts, P1 sits at about a quarter of VDD, so md only rises at about 0.85 V of the ramp at ss -40 C.
+By then ct, bot and g float together near VDD, and when MD takes bot it drags ct down through CB
+faster than MPRE can follow, because the gate of MPRE is g and g still sits on ct. The order of the
+hold logic, not its threshold, set the figure.
+
+Attempt 2 added the complement xb of x and M20, which pull gd to VSS once x is low, so that g falls
+through a low-Vt cascode M7 and MPRE holds ct before MD pulls bot. It also made the local complement of
+P1 and the x stack low-Vt (M18 and M19 4 um at L = 0.5), added MP21, which keeps bot from rising above
+ct, widened MPRE to 12 um and put 27 fF from ct to VDD. Every corner was under 0.3 V in the scratch
+deck, but the stress deck at ff_cold and 1.9 V (scratch copy, schematic) read 2.064 V, because the 4 um
+M18 coupled each rising edge of x into md, which reached 2.05 V at every track start. It was not kept.
+
+Attempt 3 returned M18 to 1 um, put 14 fF on x and widened MP15 to 2 um against the kicks, and settled
+MPRE at 8 um, MP21 at 2 um and the capacitor from ct to VDD at 35 fF. The stress rows hold on the
+extraction (1.949 to 1.956 V, fwd_bias 0.186 to 0.245 V at 1.9 V), and four corners meet power_up_fwd.
+At ss_cold the extraction reads 0.356 V where the scratch deck read 0.295 V. Three events there come
+within 0.06 V of one another (the sampler reference, Supply ramp): the operating point with VDD at 0
+leaves bot 0.36 V above the deep n-well, MD starts to pull bot about 5 ns before the gate discharge
+lets MPRE hold ct, and the first hold after the clock generator's 250 ns start-up track phase finds CB
+charged for a supply 0.2 V lower.
+
+Each further step traded one event against another in the scratch deck. A wider or faster x stack brings
+the gate discharge earlier but kicks md and x past the 2.0 V row. More capacitance from ct to VDD holds
+the floating group but lifts bot above OUT and lowers VB. The switches bench's worst ron_boot_spread is
+2.52 % (ss_cold) against 1.356 % in run 6, mostly from that capacitor by the scratch deck's spread of
+the gate-source voltage. A PMOS from bot to VSS with its gate at VDD fixes the operating
+point at VDD = 0 but lowers ct during the float (0.302 V at ss_cold in the scratch deck). The row stays
+unmet at ss_cold with 0.356 V. The margin that remains lies outside the bootswitch: a clock generator
+that holds P1 low until its supply is valid, or a power-on signal that holds the bootswitch in hold until
+VDD passes about 1 V.

@@ -266,3 +266,20 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   written as an unevaluated sum moved the stage-1 common mode by up to 1 V before the step. Fix: 1 Gohm
   holding paths (a time constant of milliseconds on these nodes), edge times computed before the run, the
   operating point checked, and the drift before the step printed.
+
+## Power-up forward bias
+
+- **Low-Vt pull-ups on md and x left 0.97 V of forward bias at ss -40 C** (scratch deck, schematic).
+  Cause: below about 0.6 V of the ramp ct, bot and g float together near VDD, and MPRE, whose gate is g,
+  cannot hold ct once MD pulls bot. Fix: xb (the complement of x) drives M20, which pulls gd, and through
+  the low-Vt cascode M7 the gate, to VSS before MD takes bot.
+- **The bottom plate started the ramp 0.3 V above ct.** With VDD at 0 the operating point sets bot and
+  ct only through leakage, and bot leans towards the driven input. Fix: MP21, a low-Vt PMOS from bot to
+  ct with its gate on ct, which conducts only while bot is above ct.
+- **A 4 um x stack pushed md to 2.05 V at every track start** (stress 2.064 V at ff_cold and 1.9 V,
+  scratch deck, schematic). Cause: the gate-drain overlap of M18 couples the rising edge of x into md.
+  Fix: M18 back to 1 um at L = 0.5, 14 fF on x, MP15 2 um, and the inverter of x at minimum size.
+- **Forward bias 0.356 V at ss_cold on the extraction** (power_up bench, commit cbd89ac). Cause: the hold
+  logic wakes at 0.6 to 0.7 V of the ramp at ss -40 C, the operating point with VDD at 0 leaves bot at
+  0.36 V, and the clock generator's first track phase lasts 250 ns while VDD rises 0.2 V. Open (row
+  power_up_fwd, signoff/pending).
