@@ -101,8 +101,8 @@ discharge devices.
 | n-well | VDD | every other PMOS |
 | substrate | VSS | every other NMOS |
 
-Each deep n-well is tied to VDD in the layout. The n-well at ct reaches about 3 V over the substrate in
-track at 1.9 V. It is a reverse-biased well junction, not a device terminal pair, and the stress bench
+Each deep n-well is tied to VDD in the layout. The n-well at ct rises to IN + VB over the substrate in
+track, nearly 3 V at 1.9 V. It is a reverse-biased well junction, not a device terminal pair, and the stress bench
 prints it as nwell_v without bounding it.
 
 ### Supply ramp
