@@ -35,7 +35,7 @@ set rows {
     power_up_fwd     "Junction forward bias, ramp"     "2 us supply ramp"
     speed_settle     "Samples to valid after SPEED"    "CLK 5 MHz, either edge"
     clock_step       "Samples lost at CLK 5 to 20 MHz" "SPEED high"
-    nonoverlap_min   "Phase non-overlap"               "P1 to P2 and back, 50 % crossings"
+    nonoverlap_min   "Phase non-overlap, shorter way"  "P1 to P2 and back, 50 % crossings"
     p1e_lead         "P1E lead on P1"                  "50 % crossings"
     model_sfdr_20m   "SFDR, 20 MS/s, model"            "64 samples, noise off, tt"
     model_sndr_20m   "SNDR, 20 MS/s, model"            "4096 samples, noise on, tt"

@@ -140,8 +140,12 @@ of five levels and five slopes up to 45 V/us on the whole circuit, whose fitted 
 -115 deg with 4.6 uV rms of scatter) reproduce the sampled charge's 33 uV, so no slope term went into the
 model. The same deck at reltol 1e-5 and 1e-6 (in place of 1e-4) gives 91.29 and 91.41 dB, with the
 sampled charge's HD3 at 27.0 and 26.7 uV and the hold's unchanged at 18.1 uV: the 88.50 dB figure holds
-about 2.9 dB of integration error, and the model is 0.4 dB from the converged figure. The goal stays
-missed by 0.34 dB on the row as it is run.
+about 2.9 dB of integration error, and the model is 0.4 dB from the converged figure. The goal stayed
+missed by 0.34 dB on the row as it was run on that circuit.
+
+The OTA's next change (the stage-1 output common mode raised, under the crossing's heading above) moved
+both figures, with no change to the model: in run 8 (commit e1a63bb) the transistors give 90.18 dB at tt
+and the model 91.33 dB, so the goal reads 1.15 dB and is met.
 
 ## Power-up forward bias
 
