@@ -130,11 +130,12 @@ One bench at one corner: `signoff sim signoff/boxhold.toml BENCH --corner CORNER
 
 ## Recorded runs
 
-Crossings (`make crossings` on commit e1a63bb, the circuit of run 8): each block's shortest bench at the corners that the
-ranges allow and the five leave out. ss_cold_hv is ss at -40 C and 1.9 V, ff_hot_lv is ff at 100 C and
-1.7 V, ss_rc_low is ss at 100 C and 1.7 V with resistors and capacitors low, ff_rc_high is ff at -40 C and
-1.9 V with them high. The noise row runs at 100 C and the stress row at 1.9 V wherever it runs. Every row
-is met. The sampler is simulated from its extraction, the other blocks from their schematics.
+Crossings (`make crossings` on commit e1a63bb, the circuit of run 8): each block's shortest bench at the
+corners that the ranges allow and the five leave out. ss_cold_hv is ss at -40 C and 1.9 V, ff_hot_lv is
+ff at 100 C and 1.7 V, ss_rc_low is ss at 100 C and 1.7 V with resistors and capacitors low, ff_rc_high
+is ff at -40 C and 1.9 V with them high. The noise row runs at 100 C and the stress row at 1.9 V wherever
+it runs. Every row is met. The sampler is simulated from its extraction, the other blocks from their
+schematics.
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
