@@ -38,7 +38,8 @@ shows it answered. Figures for each row are in the README's results table.
      - medium
      - Model hold phase as a static Vout(Vx) table, a pedestal table and the 50 ohm source in the track
        time constant; noise off on the 64-sample record.
-     - not built yet (signoff/pending: model)
+     - model command bench (model_transfer, model_steps and model_switch decks for the tables), goal
+       model_sfdr_error_db (1.15 dB in run 8)
    * - R4
      - Near Nyquist each track starts with the top plate up to 0.7 V from the input: the main switch's
        gate-drain pair overshoots 2.0 V and a well switched to IN forward-biases.
@@ -72,8 +73,8 @@ shows it answered. Figures for each row are in the README's results table.
      - The OTA's input common mode in hold moves with the driver's common mode and VCM.
      - medium
      - VCM = 4/9 VDD on a pin as the driver's reference; the main function at VCM -50 mV and +50 mV.
-     - track_hold at both input common modes (rows hold_error_tt, hold_error); the +-50 mV SFDR sweep is
-       not built yet (signoff/pending: cm_sweep)
+     - track_hold at both input common modes (rows hold_error_tt, hold_error); `make cm-sweep` (SFDR at
+       tt over +-50 mV, recorded in the README)
    * - R9
      - Closed-loop bandwidth below its own target.
      - low
@@ -94,13 +95,13 @@ shows it answered. Figures for each row are in the README's results table.
      - CLK at 5 MHz throughout every SPEED change: slowed before 5 MS/s is requested, raised only after
        READY when 20 MS/s is requested; SPEED = 0 with CLK above 5 MHz is the unsafe state.
      - speed_step bench (CLK at 5 MHz through both SPEED edges, then the 5 to 20 MHz clock step: rows
-       speed_settle, clock_step); the controller's bench is not built yet (signoff/pending: controller)
+       speed_settle, clock_step); the controller's bench (ctl_sim, rows ctl_failures and ctl_checks)
    * - C3
      - READY's count after reset came from a bench that starts with every bias settled.
      - high
      - A power-up run of the whole circuit with CLK running; reset is held until VDD is in range and
        READY's count after reset is taken from this run.
-     - power_up bench, row power_up_valid; the controller that uses the count is not built yet
+     - power_up bench, row power_up_valid; the controller's count after reset (80 samples) and its bench
    * - C4
      - The noise budget left out the nulling resistor, about 75 uV at the output.
      - high
@@ -132,7 +133,7 @@ shows it answered. Figures for each row are in the README's results table.
      - medium
      - The unsafe state is SPEED = 0 with CLK above 5 MHz; speed_step also steps CLK from 5 to 20 MHz with
        SPEED high.
-     - speed_step bench, row clock_step; controller bench not built yet
+     - speed_step bench, row clock_step; the controller's bench (ctl_sim)
    * - S5
      - A power-up run on the 100 us ramp is 2000 periods of the whole circuit, past the CI budget; a
        reset released before VDD is in range would count from 0.95 V.

@@ -6,8 +6,9 @@ pipeline ADC in a radio receiver's baseband, on SKY130 at 1.8 V (1.7 to 1.9 V, -
 current when SPEED is low. Each output drives 1 pF, the first pipeline stage. The analog macro is
 hand-written SPICE on the PDK's devices, one block a file, with its sampling network drawn in Magic. A
 synchronous controller sequences SPEED and flags valid samples, and a real-number SystemVerilog model
-repeats the macro for long records. [The datasheet](doc/datasheet.md) is the reference for using it: pins, operating conditions,
-characteristics over the corners, timing, the controller's sequence and the model.
+repeats the macro for long records. [The datasheet](doc/datasheet.md) is the reference for using it:
+pins, operating conditions, characteristics over the corners, timing, the controller's sequence and the
+model.
 
 ```
                   +----------------------------- boxhold (analog macro) ------------------------------+
@@ -96,6 +97,12 @@ switches rows on the extraction, and the planted layout fault caught by LVS. The
 147.1 um (41600 um2). The run took 46 minutes on this machine's 8 cores, with `make crossings` running
 beside it. Without --release the same results give SIGNOFF OPEN for boxhold, which is what CI runs.
 
+Run 9 is `.ci/run` on a fresh clone of commit 2fb8702 (since e1a63bb: comments, docs, the generated
+tables and plots, and the two fault patches regenerated against the present files, which give the same
+patched netlists), with an empty HOME and no standard input. It exited 0 after 34.5 minutes: 98 tests
+passed, boxhold ended SIGNOFF OPEN with the same 254 figures as run 8 and the three faults caught,
+sampler ended SIGNOFF PASS. Later commits change docs only.
+
 ## Quick start
 
 On a machine with the EDA tools and the SKY130 PDK (PDK_ROOT, FLOW_HOME):
@@ -123,7 +130,7 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in si
 | `make layout`, `make layout-png` | the sampler's GDS in build/layout, and doc/layout.png from it |
 | `make probes` | the stress bench's probe and save lists, generated from the netlists |
 | `make crossings`, `make cm-sweep`, `make power-up-slow` | the recorded runs below |
-| `make plot-runs`, `make plots` | the runs that the datasheet's curves come from, then the PNG files in doc/ (gnuplot) |
+| `make plots` | the datasheet's curves in doc/ (gnuplot), from the last whole sign-off run and `make cm-sweep` |
 | `make datasheet RUN=...` | the datasheet's characteristics and the results above, from the last whole `signoff run` |
 
 One bench at one corner: `signoff sim signoff/boxhold.toml BENCH --corner CORNER`.
