@@ -1,7 +1,6 @@
 model_bias: the OTA's supply current as the supply comes up, and after SPEED steps down and up
-* run by tools/model_bench.tcl, which adds the corner's models and cells. The OTA holds with both
-* inputs at VCMX and its common-mode loops closed by DC paths, as in model_transfer. VDD ramps from 0 in
-* 2 us as in the power_up bench; SPEED falls at 10 us and rises at 20 us.
+* models and cells come from tools/model_bench.tcl
+* the common-mode loops are closed by bench-only DC paths, as in the loop bench
 .param tramp=2u tdown=10u tup=20u tend=30u
 
 VDD vdd 0 pwl(0 0 {tramp} {vdd})

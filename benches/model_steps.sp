@@ -1,7 +1,5 @@
 model_steps: the whole circuit at 20 MS/s holding a staircase of DC inputs, one level a period
-* run by tools/model_bench.tcl, which adds the corner's models and cells, the counts nwarm and nlevel, and
-* the sources vinp and vinn: a staircase on the input common mode, each level from mid-hold to mid-hold,
-* after nwarm periods of which the last holds the first level's negative
+* models, cells, nwarm, nlevel and the staircase sources vinp and vinn come from tools/model_bench.tcl
 .include ../blocks/boxhold.spice
 .param fs=20e6 speed=1
 .param tper={1/fs}

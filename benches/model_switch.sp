@@ -1,5 +1,5 @@
 model_switch: the bootstrapped switch's on-resistance against its input, and the capacitance the input charges
-* run by tools/model_bench.tcl, which adds the corner's models and cells
+* models and cells come from tools/model_bench.tcl
 .param vfirst={4/9*vdd-0.4}
 .param vstep=0.1
 .param vdrop=0.1

@@ -1,7 +1,6 @@
 model_transfer: static transfer of the OTA in its hold network, differential X to differential output
-* run by tools/model_bench.tcl, which adds the corner's models and cells. At DC the hold network's
-* capacitors drop out: X is forced about VCMX, and both common-mode loops are closed by their DC paths,
-* as in the loop bench.
+* models and cells come from tools/model_bench.tcl
+* the common-mode loops are closed by bench-only DC paths, as in the loop bench
 .param speed=1
 
 VDD vdd 0 {vdd}

@@ -14,6 +14,7 @@ XCV  ct VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * top plate to gate, precharge
 XMT  g ng ct ct sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* 8 um so that ct holds at VDD while MD pulls bot during the supply ramp
 XMPRE VDD g ct ct sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP12b ng g ct ct sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP12 ng x VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,6 +25,7 @@ XMP21 bot ct ct ct sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 p
 XMP18 x p1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP19 x md VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM18 x md nx VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the wide lower device pulls x down early in the ramp; 4 um in M18 kicked md past the stress budget
 XM19 nx p1n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * absorbs the kick of md on x at hold start
 XCX  x VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
@@ -42,6 +44,7 @@ XM9  ng P1 bot VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.1
 XMD  bot md VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 * weak, so that bot slides down at about 8 V/ns at hold start
 XMP13 md P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 2 um against the kicks on md
 XMP15 md gd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM16 md gd n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM14 n1 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -93,6 +93,7 @@ XRSN SN VSS VSS sky130_fd_pr__res_high_po w=5 l=2.1
 * nulling resistor: the poly part sets it at 5 MS/s, the triode part lowers it at 20 MS/s
 XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=2.85 l=5
 XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=2.85 l=5
+* 12 um: with O1 raised for headroom, 11 um lost gate drive and the noise at ff 100 C rose
 XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XCCP OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -407,7 +407,7 @@ The self-checking bench (benches/ctl_bench.sv) drives the controller and the rea
 (model/boxhold_model.sv) in Icarus. The controller's speed drives the model's SPEED, and one reset
 drives rst_n and the model's enable. The model's parameters come from a test input,
 tests/cases/ctl_model.txt, with flat switch tables, a linear OTA transfer and bias timing set so that
-the first valid sample after enable at 20 MS/s falls near the power_up bench's 57.
+the first valid sample after enable at 20 MS/s falls near the power_up bench's worst count (57 in run 6, 58 in run 8).
 
 The bench drives the following.
 
