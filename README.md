@@ -101,7 +101,9 @@ Run 9 is `.ci/run` on a fresh clone of commit 2fb8702 (since e1a63bb: comments, 
 tables and plots, and the two fault patches regenerated against the present files, which give the same
 patched netlists), with an empty HOME and no standard input. It exited 0 after 34.5 minutes: 98 tests
 passed, boxhold ended SIGNOFF OPEN with the same 254 figures as run 8 and the three faults caught,
-sampler ended SIGNOFF PASS. Later commits change docs only.
+sampler ended SIGNOFF PASS. Run 10 is the same on commit b782593 (comments in the blocks and model decks,
+one datasheet line and the OTA fault patch's context changed since): exit 0 after 29 minutes, 98 tests
+passed, the same verdicts and the same 254 figures. Later commits change docs only.
 
 ## Quick start
 
