@@ -14,9 +14,13 @@ check: build test
 test:
 	tclsh tests/run.tcl
 
-demo:
-	$(SIGNOFF) sim signoff/boxhold.toml track_hold --corner tt
-	$(SIGNOFF) sim signoff/boxhold.toml sfdr_20m --corner tt
+# the two benches side by side, each in its own folder
+demo: build
+	@mkdir -p build/demo; status=0; \
+	$(SIGNOFF) sim signoff/boxhold.toml track_hold --corner tt --out build/demo/track_hold > build/demo/track_hold.txt 2>&1 & hold=$$!; \
+	$(SIGNOFF) sim signoff/boxhold.toml sfdr_20m --corner tt --out build/demo/sfdr_20m > build/demo/sfdr_20m.txt 2>&1 & sfdr=$$!; \
+	wait $$hold || status=1; wait $$sfdr || status=1; \
+	cat build/demo/track_hold.txt build/demo/sfdr_20m.txt; exit $$status
 
 build: probes layout
 

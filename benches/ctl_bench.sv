@@ -29,6 +29,8 @@ module ctl_bench;
 
     logic clk;
     logic rst_n;
+    logic pon;
+    logic enabled;
     logic speed_req;
     logic speed;
     logic ready;
@@ -40,6 +42,7 @@ module ctl_bench;
     boxhold_ctl dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .pon       (pon),
         .speed_req (speed_req),
         .speed     (speed),
         .ready     (ready)
@@ -48,12 +51,14 @@ module ctl_bench;
     boxhold_model #(.PARAMS(`CTL_PARAMS)) model (
         .clk    (clk),
         .speed  (speed),
-        .enable (rst_n),
+        .enable (enabled),
         .inp    (inp),
         .inn    (inn),
         .outp   (outp),
         .outn   (outn)
     );
+
+    assign enabled = rst_n & pon;
 
     int  failures = 0;
     int  checks = 0;
@@ -147,7 +152,7 @@ module ctl_bench;
               $sformatf("ready high on an invalid sample (error %0.2f mV, cm %0.2f mV)", error * 1e3, cm * 1e3));
         check(!(ready === 1'b1 && speed === 1'b0 && cycle_ns < SLOW_NS),
               $sformatf("ready high with speed low and a %0.1f ns period", cycle_ns));
-        if (rst_n === 1'b1) begin
+        if (enabled === 1'b1) begin
             since_enable++;
             if (!valid) first_valid = -1;
             else if (first_valid < 0) first_valid = since_enable;
@@ -164,7 +169,7 @@ module ctl_bench;
 
     always @(speed_req) since_request = 0;
 
-    always @(negedge rst_n) begin
+    always @(negedge enabled) begin
         since_release = 0;
         since_speed = CHANGE_SAMPLES;
         last_speed = 1'b1;
@@ -174,8 +179,8 @@ module ctl_bench;
     always @(posedge clk) begin
         since_request++;
         #0.01;
-        if (rst_n !== 1'b1)
-            check(ready === 1'b0 && speed === 1'b1, "ready not low or speed not high in reset");
+        if (enabled !== 1'b1)
+            check(ready === 1'b0 && speed === 1'b1, "ready not low or speed not high in reset or with PON low");
         else begin
             since_release++;
             if (speed !== last_speed) since_speed = 0;
@@ -192,7 +197,7 @@ module ctl_bench;
 
     // SPEED moves only at the start of track
     always @(speed)
-        if (rst_n === 1'b1 && $realtime > 0.0)
+        if (enabled === 1'b1 && $realtime > 0.0)
             check($realtime == last_rise_ns, "speed changed away from a rising edge of CLK");
 
     // the system's side
@@ -251,6 +256,20 @@ module ctl_bench;
         ready_at = -1;
     endtask
 
+    // the macro's detector trips on a supply dip while rst_n stays high
+    task automatic por_trip(input real length_ns, input real offset_ns);
+        @(posedge clk);
+        #(offset_ns);
+        pon = 1'b0;
+        #0.01;
+        check(ready === 1'b0 && speed === 1'b1, "PON low did not clear ready and set speed at once");
+        #(length_ns);
+        pon = 1'b1;
+        since_enable = -1;
+        first_valid = -1;
+        ready_at = -1;
+    endtask
+
     task automatic report_start(input string name);
         $display("%s: held samples from enable to the first of the valid run %0d, to ready %0d",
                  name, first_valid, ready_at);
@@ -259,10 +278,13 @@ module ctl_bench;
     initial begin
         vcm = read_vcm(`CTL_PARAMS);
         rst_n = 1'b0;
+        pon = 1'b0;
         speed_req = 1'b1;
 
-        // power-up at 20 MS/s
-        #(5.0 + 3 * FAST_NS + 12.0);
+        // power-up at 20 MS/s, PON rising before the reset is released
+        #(5.0 + FAST_NS + 20.0);
+        pon = 1'b1;
+        #(2 * FAST_NS - 8.0);
         rst_n = 1'b1;
         wait_ready(1'b1);
         samples(30);
@@ -337,6 +359,20 @@ module ctl_bench;
         wait_ready(1'b1);
         samples(20);
         report_start("short reset, 20 MHz");
+
+        // a 1 us supply dip that trips the detector at 20 MS/s, then one at 5 MS/s with SPEED low
+        por_trip(1000.0, 12.0);
+        wait_ready(1'b1);
+        samples(20);
+        report_start("detector trip, 20 MHz");
+        set_rate(1'b0, 45.0);
+        samples(5);
+        por_trip(1000.0, 170.0);
+        wait_ready(1'b0);
+        samples(10);
+        report_start("detector trip, 5 MHz, SPEED low");
+        set_rate(1'b1, 0.0);
+        samples(10);
 
         $display("held samples %0d, with ready %0d, invalid with ready low %0d", held, held_ready, invalid_low);
         $display("with ready high: largest error %0.3f mV, largest common-mode error %0.3f mV",

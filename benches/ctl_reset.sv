@@ -5,6 +5,7 @@ module ctl_reset;
     // no initial values: every input and register starts unknown
     logic clk;
     logic rst_n;
+    logic pon;
     logic speed_req;
     logic speed;
     logic ready;
@@ -12,6 +13,7 @@ module ctl_reset;
     boxhold_ctl dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .pon       (pon),
         .speed_req (speed_req),
         .speed     (speed),
         .ready     (ready)
@@ -40,8 +42,9 @@ module ctl_reset;
             #24.0 clk = 1'b0;
         end
 
-        // request known, reset released between edges
+        // request and PON known, reset released between edges
         speed_req = 1'b1;
+        pon = 1'b1;
         #10.0 rst_n = 1'b1;
         #15.0;
         repeat (100) begin

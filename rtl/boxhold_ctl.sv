@@ -4,6 +4,7 @@ module boxhold_ctl #(
 ) (
     input  logic clk,
     input  logic rst_n,
+    input  logic pon,
     input  logic speed_req,
     output logic speed,
     output logic ready
@@ -11,6 +12,7 @@ module boxhold_ctl #(
 
     localparam int WIDTH = $clog2(RESET_SAMPLES + 1);
 
+    logic             enable_n;
     logic [1:0]       reset_sync;
     logic             run;
     logic [1:0]       request_sync;
@@ -18,9 +20,11 @@ module boxhold_ctl #(
     logic [WIDTH-1:0] remaining;
     logic [WIDTH-1:0] next_remaining;
 
-    // reset: asserted at once, released on CLK
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_sync <= 2'b00;
+    // reset and the macro's power-on flag: asserted at once, released on CLK
+    assign enable_n = !(rst_n && pon);
+
+    always_ff @(posedge clk or posedge enable_n)
+        if (enable_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
     assign run = reset_sync[1];
