@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design: the first plan (R), a second reading of
-the same plan (C), and the plan as revised after the first cut measured its noise (S). Each review
+The plan was reviewed four times before and during the design: the first plan (R), a second reading of
+the same plan (C), the plan as revised after the first cut measured its noise (S), and the steps beyond
+the specification once every row was built (P: the power-on hold, the stage-2 headroom, a quiet VCMX,
+the drawn blocks and the power-down mode). Each review
 worked cases by hand and ran no simulation. The table keeps every case that held, with the change it
 caused and the bench or row of ``signoff/boxhold.toml`` (or of the locked limits that it includes) that
 shows it answered. Figures for each row are in the README's results table.
@@ -146,3 +148,40 @@ shows it answered. Figures for each row are in the README's results table.
      - low
      - Budget line 4 mV, hold-error target 5 mV; the 10 mV row is unchanged.
      - track_hold, rows hold_error_tt and hold_error
+   * - P1
+     - Holding P1 low alone does not close power_up_fwd: at ss_cold three events each reach 0.34 to 0.36 V
+       (bot above its deep n-well with VDD at 0, MD pulling bot before the gate discharge, the first hold
+       after the clock generator's start-up track phase).
+     - high
+     - The detector por holds the clock phases low through RUN and, through PONB, discharges each
+       bootswitch's gate and holds bot at VSS until VDD is valid; a PMOS from bot to VSS conducts with VDD
+       at 0.
+     - power_up bench at every corner (rows power_up_fwd, power_up_valid, power_up_stress); por bench
+       (rows por_rise, por_hyst, por_start_2u, por_start_100u, por_idd); slow_ramp bench (row slow_ramp_fwd)
+   * - P2
+     - A supply dip trips the detector with rst_n high: the OTA runs open, the first phase after PON's
+       rise holds a stale sample, and READY stays high throughout.
+     - medium
+     - PON leaves the macro; the controller takes PON low as a reset, so READY falls at once and the count
+       after reset reloads from PON's rise.
+     - the controller's bench with two detector trips (row ctl_failures) and the planted fault
+       ctl_ignores_pon; supply_dip bench, a 1 us dip to 1.5 V at 20 MS/s (row dip_valid)
+   * - P3
+     - Centring stage 2 cannot give 100 mV each side at ss_hot, and moving the output common mode alone
+       breaks the hold_cm rows.
+     - medium
+     - Aim at 90 mV a side from the degeneration, the driver's own Vdsat and the common modes; the output
+       common mode moves only with VCM's ratio; any rise of VR1 comes with a wider nulling device.
+     - loop bench, stage-2 margins at the operating point (stage2_margin_mv) at every corner; sfdr_20m at
+       ss_hot; noise at ff_hot
+   * - P4
+     - A 1 uA standby target cannot hold with the detector on and CLK running.
+     - low
+     - The detector at most 0.5 uA at tt; standby 2 uA at tt with CLK stopped and gated by EN.
+     - por bench (row por_idd at tt); the standby row comes with the power-down mode, which is not built
+   * - P5
+     - power_up_fwd on the 100 us ramp at every corner is at least 220 CPU-minutes of the whole circuit.
+     - medium
+     - The 100 us ramp at every corner runs on a reduced deck (por, clkgen, the bias and the sampler); the
+       whole circuit on that ramp stays a recorded one-corner run.
+     - slow_ramp bench at every corner (row slow_ramp_fwd); ``make power-up-slow``
