@@ -31,7 +31,7 @@ Cloadn outn 0 1p
 .options method=gear reltol=1e-4
 
 .control
-save outp outn inps inns vcm xdut.p1e xdut.p2 vdd#branch
+save outp outn inps inns vcm xdut.vcmx xdut.p1e xdut.p2 vdd#branch
 let vh = vdd/2
 let run = 0
 while run < ncm
@@ -55,6 +55,7 @@ while run < ncm
   let s_n = vector(ns)
   let s_i = vector(ns)
   let s_c = vector(ns)
+  let s_x = vector(ns)
   let k = 0
   while k < ns
     let kk = nwarm + k + 1
@@ -65,16 +66,20 @@ while run < ncm
     meas tran h_n find v(outn) at=$&t_r
     meas tran h_c find v(vcm) at=$&t_r
     meas tran h_i find vind at=$&t_s
+    let t_x = t_s - 0.5n
+    meas tran h_x find v(xdut.vcmx) at=$&t_x
     let s_p[k] = h_p
     let s_n[k] = h_n
     let s_i[k] = h_i
     let s_c[k] = h_c
+    let s_x[k] = h_x
     let k = k + 1
   end
   let t_a = nwarm * tper
   meas tran i_avg avg vdd#branch from=$&t_a to=$&t_r
   let idd_ma = -1000 * i_avg
-  print idd_ma
+  let vcmx_ripple_mv = 1000 * (vecmax(s_x) - vecmin(s_x))
+  print idd_ma vcmx_ripple_mv
   if coherent = 1
     let offset_mv = 1000 * mean(s_p - s_n)
     print offset_mv

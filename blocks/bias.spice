@@ -51,18 +51,40 @@ XCM1  VCM  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM2  VCM  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vcmx divider, 5/9 vdd
-* its own string: through a shared one the bottom-plate kicks on VCMX reached VCM as a 35 mV ripple
-XRE1  VSS E1   VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE2  E1  E2   VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE3  E2  E3   VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE4  E3  E4   VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE5  E4  VCMX VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE6  VCMX E6  VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE7  E6  E7   VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE8  E7  E8   VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XRE9  E8  VDD  VSS sky130_fd_pr__res_high_po w=1 l=9.6
-XCX1  VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX2  VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX3  VCMX VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* its own string, feeding only gates: the bottom-plate kicks land on the follower below
+XRE1  VSS E1   VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE2  E1  E2   VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE3  E2  E3   VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE4  E3  E4   VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE5  E4  VXR  VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE6  VXR E6   VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE7  E6  E7   VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE8  E7  E8   VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XRE9  E8  VDD  VSS sky130_fd_pr__res_high_po w=1 l=38.4
+XCXR  VXR VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* vcmx follower, flipped: MF2 shunts the output through the loop MF1, FX
+XMF1  FX   VIN  VCMX VCMX sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMF2  VCMX FX   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMFS  FX   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN  FD   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFD  FD   FD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFT  VCMX FD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* lead on FX against the decoupling's pole, which sets the loop's crossover
+XRZ   FX   FZ   VSS sky130_fd_pr__res_high_po w=1 l=60
+XCZ   FZ   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCX1  VCMX VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX2  VCMX VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX3  VCMX VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* follower level, trimmed to the tap by a slow integrator on the filtered output
+XMTT  TT   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTA  TA   VXR  TT   TT   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB  VIN  VF   TT   TT   sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTM1 TA   TA   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTM2 VIN  TA   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRF   VCMX VF   VSS sky130_fd_pr__res_high_po w=0.35 l=54
+XCF   VF   VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCIN  VIN  VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends bias

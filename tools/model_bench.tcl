@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/model_bench.tcl, as the command of the bench "model" (signoff sets SIGNOFF_DIR,
-# SIGNOFF_HEADER, SIGNOFF_NETLIST); prints sfdr64_db, sndr4096_db and sfdr4096_db, and exits 1 when a
+# SIGNOFF_HEADER, SIGNOFF_NETLIST); prints sfdr64_db, gain64, sndr4096_db and sfdr4096_db, and exits 1 when a
 # simulation or a figure fails
 
 package require Tcl 8.6
@@ -187,7 +187,7 @@ proc model::spectrum {record samples tone} {
     }
     set figures [dict create]
     foreach {line key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {dict set figures $key $value}
-    foreach key {sfdr_db sndr_db spur_bin} {
+    foreach key {sfdr_db sndr_db spur_bin gain} {
         if {![dict exists $figures $key]} {fail "spectrum of $record printed no $key"}
     }
     return $figures
@@ -250,6 +250,7 @@ proc model::main {} {
     set long [spectrum [run_model $params 4096 1983 1 1] 4096 1983]
     puts [format "sfdr64_db = %.6g" [dict get $short sfdr_db]]
     puts [format "spur64_bin = %d" [dict get $short spur_bin]]
+    puts [format "gain64 = %.6g" [dict get $short gain]]
     puts [format "sndr4096_db = %.6g" [dict get $long sndr_db]]
     puts [format "sfdr4096_db = %.6g" [dict get $long sfdr_db]]
 }
