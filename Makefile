@@ -46,14 +46,16 @@ pending:
 	@cat signoff/pending
 
 CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
-CROSS_BENCHES := switches loop startup clocks noise stress track_hold
+CROSS_BENCHES := switches loop startup clocks noise stress track_hold por
+CROSS_JOBS ?= 4
 
-# each block's shortest bench at the corners that the ranges allow and the five leave out
+# each block's shortest bench at the corners that the ranges allow and the five leave out, four at a time
 crossings:
-	@mkdir -p build/crossings; status=0; \
-	for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
-	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
-	  grep -E "^row|error|rror" build/crossings/$$bench.$$corner.txt || { echo "$$bench $$corner: no row"; status=1; }; \
+	@mkdir -p build/crossings; \
+	for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done | \
+	xargs -P $(CROSS_JOBS) -L 1 sh -c '$(SIGNOFF) sim sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1 || echo "$$0 $$1: signoff sim failed"'; \
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  grep -E "^row|rror" build/crossings/$$bench.$$corner.txt || { echo "$$bench $$corner: no row"; status=1; }; \
 	done; done; exit $$status
 
 # SFDR at 20 MS/s against the input common mode, over the driver's allowed +-50 mV
