@@ -42,7 +42,7 @@ pending:
 	@cat signoff/pending
 
 CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
-CROSS_BENCHES := switches loop startup clocks noise stress track_hold
+CROSS_BENCHES := switches loop startup clocks noise stress track_hold por
 
 # each block's shortest bench at the corners that the ranges allow and the five leave out
 crossings:

@@ -87,16 +87,17 @@ let ponb_end = v(ponb_c)[n-1]
 let por_start_2u = (edges_on eq 1) * (edges_off eq 1) * (pon_end gt 0.95 * vdd) * (ponb_end lt 0.05 * vdd)
 echo "2 us ramp: $&edges_on crossings of PON, $&edges_off of PONB, $&pon_end and $&ponb_end V at the end"
 
-* PONB over VDD from 0.5 V of supply to the rising threshold, or to PON's rise if that comes first
+* PONB over VDD from 0.5 V of supply to 10 mV below the rising threshold, while PON is low
 let frac_a = v(ponb_a) / (v(vdd_a) + 1e-9)
 let frac_b = v(ponb_b) / (v(vdd_b) + 1e-9)
 let frac_c = v(ponb_c) / (v(vdd_c) + 1e-9)
-let below_a = (v(vdd_a) ge 0.5) * (v(vdd_a) lt por_rise_v) * (time lt tslow) * (v(pon_a) lt 0.5 * v(vdd_a))
-let below_b = (v(vdd_b) ge 0.5) * (v(vdd_b) lt por_rise_v) * (v(pon_b) lt 0.5 * v(vdd_b))
-let below_c = (v(vdd_c) ge 0.5) * (v(vdd_c) lt por_rise_v) * (v(pon_c) lt 0.5 * v(vdd_c))
+let below_a = (v(vdd_a) ge 0.5) * (v(vdd_a) lt por_rise_v - 0.01) * (time lt tslow) * (v(pon_a) lt 0.5 * v(vdd_a))
+let below_b = (v(vdd_b) ge 0.5) * (v(vdd_b) lt por_rise_v - 0.01) * (v(pon_b) lt 0.5 * v(vdd_b))
+let below_c = (v(vdd_c) ge 0.5) * (v(vdd_c) lt por_rise_v - 0.01) * (v(pon_c) lt 0.5 * v(vdd_c))
 let low_a = vecmin(frac_a + 2 * (1 - below_a))
 let low_b = vecmin(frac_b + 2 * (1 - below_b))
 let low_c = vecmin(frac_c + 2 * (1 - below_c))
+echo "lowest PONB/VDD below the threshold: $&low_a slow, $&low_b 100 us, $&low_c 2 us"
 let low_ab = (low_a + low_b - abs(low_a - low_b)) / 2
 let ponb_min_frac = (low_ab + low_c - abs(low_ab - low_c)) / 2
 

@@ -24,8 +24,11 @@ XMH  RMID  PON  SRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 
 XMM1 MIR   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM2 DET   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* holds DET at VDD on a fast ramp, while the pair still carries only leakage
+* below about 0.6 V the ramp outruns every device, so these set the states: DET and PONB with VDD,
+* DETB with VSS
 XCD  VDD   DET  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCDB DETB  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCPB VDD   PONB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * outputs
 XMN1 DETB  DET  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
