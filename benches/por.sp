@@ -1,16 +1,18 @@
 por: the power-on detector alone on a slow triangle, a 100 us and a 2 us supply ramp
 * Three copies of por, each loaded as in the macro: PON by 50 fF and a standard-cell input, PONB by
 * the 30 fF of two bootswitch gates.
-*   A: VDD from 0 to {vdd} in 2 ms, held 0.5 ms, back to 0 in 2 ms (about 0.9 mV/us either way);
+*   A: VDD from 0 to {vdd} in 20 ms, held 0.5 ms, back to 0 in 20 ms (about 0.09 mV/us either way,
+*      within 3 mV of a 100 ms ramp at tt; a 2 ms ramp read 17 mV late);
 *   B: VDD from 0 to {vdd} in 100 us;
 *   C: VDD from 0 to {vdd} in 2 us.
 * Prints por_rise_v and por_fall_v (VDD of A where PON crosses VDD/2), por_hyst_mv, por_idd_ua (A's
 * supply current averaged over the last 0.2 ms of the hold), por_start_100u and por_start_2u (1 when
-* PON ends above 95 % of VDD and PONB below 5 %, each with exactly one crossing of VDD/2 above 0.5 V of
-* supply), ponb_min_frac (the lowest PONB/VDD of all three ramps while VDD is between 0.5 V and the
-* rising threshold) and por_slow_edges (crossings of PON on A, 2 when it does not chatter).
+* PON ends above 95 % of VDD and PONB below 5 %, each with exactly one crossing of VDD/2 above 0.3 V of
+* supply), ponb_min_frac and pon_max_frac (the lowest PONB/VDD and the highest PON/VDD of all three
+* ramps while VDD is between 0.3 V and the rising threshold) and por_slow_edges (crossings of PON on A,
+* 2 when it does not chatter).
 * Run with: signoff sim signoff/boxhold.toml por --corner tt
-.param tslow=2m thold=0.5m tfast=2u tmid=100u
+.param tslow=20m thold=0.5m tfast=2u tmid=100u
 .csparam vdd={vdd}
 .csparam tslow={tslow}
 .csparam thold={thold}
@@ -61,46 +63,55 @@ meas tran idd avg ia from=$&tidle to=$&tdown
 let por_hyst_mv = 1000 * (por_rise_v - por_fall_v)
 let por_idd_ua = 1e6 * idd
 
-* crossings of VDD/2 above 0.5 V of supply: PON and PONB once each on a ramp, PON twice on A
+* crossings of VDD/2 above 0.3 V of supply: PON and PONB once each on a ramp, PON twice on A
 let n = length(time)
-let w = v(vdd_a) ge 0.5
+let w = v(vdd_a) ge 0.3
 let on = (v(pon_a) gt 0.5 * v(vdd_a)) * w
 let por_slow_edges = mean(abs(on[1,n-1] - on[0,n-2])) * (n - 1)
 
-let w = v(vdd_b) ge 0.5
+let w = v(vdd_b) ge 0.3
 let on = (v(pon_b) gt 0.5 * v(vdd_b)) * w
 let off = (v(ponb_b) lt 0.5 * v(vdd_b)) * w
 let edges_on = mean(abs(on[1,n-1] - on[0,n-2])) * (n - 1)
 let edges_off = mean(abs(off[1,n-1] - off[0,n-2])) * (n - 1)
 let pon_end = v(pon_b)[n-1]
 let ponb_end = v(ponb_b)[n-1]
-let por_start_100u = (edges_on eq 1) * (edges_off eq 1) * (pon_end gt 0.95 * vdd) * (ponb_end lt 0.05 * vdd)
+let por_start_100u = (abs(edges_on - 1) lt 0.5) * (abs(edges_off - 1) lt 0.5) * (pon_end gt 0.95 * vdd) * (ponb_end lt 0.05 * vdd)
 echo "100 us ramp: $&edges_on crossings of PON, $&edges_off of PONB, $&pon_end and $&ponb_end V at the end"
 
-let w = v(vdd_c) ge 0.5
+let w = v(vdd_c) ge 0.3
 let on = (v(pon_c) gt 0.5 * v(vdd_c)) * w
 let off = (v(ponb_c) lt 0.5 * v(vdd_c)) * w
 let edges_on = mean(abs(on[1,n-1] - on[0,n-2])) * (n - 1)
 let edges_off = mean(abs(off[1,n-1] - off[0,n-2])) * (n - 1)
 let pon_end = v(pon_c)[n-1]
 let ponb_end = v(ponb_c)[n-1]
-let por_start_2u = (edges_on eq 1) * (edges_off eq 1) * (pon_end gt 0.95 * vdd) * (ponb_end lt 0.05 * vdd)
+let por_start_2u = (abs(edges_on - 1) lt 0.5) * (abs(edges_off - 1) lt 0.5) * (pon_end gt 0.95 * vdd) * (ponb_end lt 0.05 * vdd)
 echo "2 us ramp: $&edges_on crossings of PON, $&edges_off of PONB, $&pon_end and $&ponb_end V at the end"
 
-* PONB over VDD from 0.5 V of supply to 10 mV below the rising threshold, while PON is low
+* PONB and PON over VDD from 0.3 V of supply to 10 mV below the rising threshold, while PON is low
 let frac_a = v(ponb_a) / (v(vdd_a) + 1e-9)
 let frac_b = v(ponb_b) / (v(vdd_b) + 1e-9)
 let frac_c = v(ponb_c) / (v(vdd_c) + 1e-9)
-let below_a = (v(vdd_a) ge 0.5) * (v(vdd_a) lt por_rise_v - 0.01) * (time lt tslow) * (v(pon_a) lt 0.5 * v(vdd_a))
-let below_b = (v(vdd_b) ge 0.5) * (v(vdd_b) lt por_rise_v - 0.01) * (v(pon_b) lt 0.5 * v(vdd_b))
-let below_c = (v(vdd_c) ge 0.5) * (v(vdd_c) lt por_rise_v - 0.01) * (v(pon_c) lt 0.5 * v(vdd_c))
-let low_a = vecmin(frac_a + 2 * (1 - below_a))
-let low_b = vecmin(frac_b + 2 * (1 - below_b))
-let low_c = vecmin(frac_c + 2 * (1 - below_c))
+let below_a = (v(vdd_a) ge 0.3) * (v(vdd_a) lt por_rise_v - 0.01) * (time lt tslow) * (v(pon_a) lt 0.5 * v(vdd_a))
+let below_b = (v(vdd_b) ge 0.3) * (v(vdd_b) lt por_rise_v - 0.01) * (v(pon_b) lt 0.5 * v(vdd_b))
+let below_c = (v(vdd_c) ge 0.3) * (v(vdd_c) lt por_rise_v - 0.01) * (v(pon_c) lt 0.5 * v(vdd_c))
+let low_a = vecmin(frac_a * below_a + 2 * (1 - below_a))
+let low_b = vecmin(frac_b * below_b + 2 * (1 - below_b))
+let low_c = vecmin(frac_c * below_c + 2 * (1 - below_c))
 echo "lowest PONB/VDD below the threshold: $&low_a slow, $&low_b 100 us, $&low_c 2 us"
 let low_ab = (low_a + low_b - abs(low_a - low_b)) / 2
 let ponb_min_frac = (low_ab + low_c - abs(low_ab - low_c)) / 2
 
-print por_rise_v por_fall_v por_hyst_mv por_idd_ua por_start_100u por_start_2u ponb_min_frac por_slow_edges
+let below_a = (v(vdd_a) ge 0.3) * (v(vdd_a) lt por_rise_v - 0.01) * (time lt tslow)
+let below_b = (v(vdd_b) ge 0.3) * (v(vdd_b) lt por_rise_v - 0.01)
+let below_c = (v(vdd_c) ge 0.3) * (v(vdd_c) lt por_rise_v - 0.01)
+let high_a = vecmax(v(pon_a) / (v(vdd_a) + 1e-9) * below_a)
+let high_b = vecmax(v(pon_b) / (v(vdd_b) + 1e-9) * below_b)
+let high_c = vecmax(v(pon_c) / (v(vdd_c) + 1e-9) * below_c)
+let high_ab = (high_a + high_b + abs(high_a - high_b)) / 2
+let pon_max_frac = (high_ab + high_c + abs(high_ab - high_c)) / 2
+
+print por_rise_v por_fall_v por_hyst_mv por_idd_ua por_start_100u por_start_2u ponb_min_frac pon_max_frac por_slow_edges
 .endc
 .end

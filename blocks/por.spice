@@ -15,18 +15,30 @@ XMB3 MB2   VSS SRC SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0
 
 * degeneration
 * 2.6 MOhm sets the overdrive at the crossing, whose rise with temperature offsets the fall of Vt
-XRA  VDD   RMID VSS sky130_fd_pr__res_high_po w=0.35 l=2700
-* hysteresis: RB joins the degeneration once PON is high
-XRB  RMID  SRC  VSS sky130_fd_pr__res_high_po w=0.35 l=600
-XMH  RMID  PON  SRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRA  VDD   SRC  VSS sky130_fd_pr__res_high_po w=0.35 l=2700
 
-* mirror
-XMM1 MIR   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMM2 DET   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror, stacked to cut its leakage, which outweighs the pair below 0.5 V at ff 100 C
+XMM1 MIR   MIR  MN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM2 MN1   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM3 DET   MIR  MN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM4 MN2   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hysteresis: about a tenth more pull-down on DET once PON is high
+XMS  DET   PON  HYS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH1 HYS   MIR  MH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2 MH1   MIR  MH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3 MH2   MIR  MH3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH4 MH3   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* low-supply hold of DET: up to about 0.7 V at ff 100 C the mirror's leakage outweighs the pair, so a
+* low-Vt pull-up holds DET until an HVT device, against a wide leaking NMOS, lifts its gate
+XMG  GH    VSS  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNG  GH    VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUP DET   GH   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * below about 0.6 V the ramp outruns every device, so these set the states: DET and PONB with VDD,
 * DETB with VSS
-XCD  VDD   DET  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCD  VDD   DET  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDB DETB  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCPB VDD   PONB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -37,7 +49,7 @@ XMN2 PONB  DETB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 
 XMP2 PONB  DETB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low-Vt helper, so that PONB follows VDD from about 0.3 V at ss -40 C
 XMP4 PONB  DETB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN3 PON   PONB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3 PON   PONB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3 PON   PONB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3 PON   PONB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends por
