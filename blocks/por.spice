@@ -14,10 +14,10 @@ XMB2 MB1   VSS MB2 SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0
 XMB3 MB2   VSS SRC SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * degeneration
-* 2.6 MOhm sets the overdrive at the crossing, whose rise with temperature offsets the fall of Vt
-XRA  VDD   SRC  VSS sky130_fd_pr__res_high_po w=0.35 l=2700
+* 2.4 MOhm sets the overdrive at the crossing, whose rise with temperature offsets the fall of Vt
+XRA  VDD   SRC  VSS sky130_fd_pr__res_high_po w=0.35 l=2500
 
-* mirror, stacked to cut its leakage, which outweighs the pair below 0.5 V at ff 100 C
+* mirror, stacked to cut its leakage at ff 100 C
 XMM1 MIR   MIR  MN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM2 MN1   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM3 DET   MIR  MN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,8 +30,8 @@ XMH2 MH1   MIR  MH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12
 XMH3 MH2   MIR  MH3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH4 MH3   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* low-supply hold of DET: up to about 0.7 V at ff 100 C the mirror's leakage outweighs the pair, so a
-* low-Vt pull-up holds DET until an HVT device, against a wide leaking NMOS, lifts its gate
+* low-supply hold of DET: below about 0.6 V at ff 100 C the mirror still leaks more than the pair
+* carries, so the low-Vt MUP holds DET until MG lifts its gate against the leakage of the wide NG
 XMG  GH    VSS  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNG  GH    VSS  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUP DET   GH   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -47,7 +47,7 @@ XMN1 DETB  DET  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 
 XMP1 DETB  DET  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN2 PONB  DETB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 PONB  DETB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* low-Vt helper, so that PONB follows VDD from about 0.3 V at ss -40 C
+* low-Vt helper: keeps PONB at VDD on slow ramps at ss -40 C, where MP2 is still off
 XMP4 PONB  DETB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN3 PON   PONB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3 PON   PONB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
