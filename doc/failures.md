@@ -318,3 +318,21 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   logic wakes at 0.6 to 0.7 V of the ramp at ss -40 C, the operating point with VDD at 0 leaves bot at
   0.36 V, and the clock generator's first track phase lasts 250 ns while VDD rises 0.2 V. Open (row
   power_up_fwd, signoff/pending).
+
+## Power-on detector
+
+- **No model bin for the first pair** (por bench, tt). Cause: the pair was drawn at L = 50 um, and
+  the kit's continuous models end at L = 20.2 um. Fix: three 0.5/17 devices in series for each
+  device of the pair.
+- **PONB crossed VDD/2 three times on the 2 us ramp** (tt). Cause: below about 0.6 V of a fast ramp
+  no device conducts, DETB followed VDD through the gate capacitance of the PONB driver, and PONB
+  stayed near VSS. Fix: MIM capacitors tie DET and PONB to VDD and DETB to VSS.
+- **Most of the hysteresis was the detector's delay.** A switched part of the degeneration gave
+  149 mV on a 2 ms ramp, 81 mV on a 10 ms ramp and an estimated 30 mV at DC, because the pair crosses
+  in moderate inversion, where the degeneration acts weakly. Fix: a tenth more mirror pull-down on
+  DET while PON is high, and the threshold ramps lengthened to 20 ms (within 3 mV of 100 ms at tt).
+- **PON rose at 0.47 V of the slow ramp at ff 100 C.** Cause: below about 0.6 V the leakage of the
+  mirror's output device outweighed the current of the HVT pair, and DET fell. Fix: a stacked mirror,
+  and a low-Vt pull-up on DET whose gate an HVT device lifts once the supply has passed that region.
+- **PON followed VDD below 0.3 V at ff 100 C.** Cause: the short PMOS of the PON driver leaked as much
+  as its NMOS conducted. Fix: the NMOS doubled and the PMOS at L = 0.5 um.
