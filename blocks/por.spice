@@ -1,27 +1,36 @@
 .subckt por VDD VSS PON PONB
 
 * detector pair, gates on VSS
-* three 0.5/17 in series make one 0.5/51 (the kit's bins end at L = 20.2): the pair crosses near
-* 50 nA, inside the 0.5 uA budget
-XMR1 MIR   VSS MR1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR2 MR1   VSS MR2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR3 MR2   VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMA1 DET   VSS MA1 SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMA2 MA1   VSS MA2 SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMA3 MA2   VSS SRC SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB1 DET   VSS MB1 SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB2 MB1   VSS MB2 SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB3 MB2   VSS SRC SRC sky130_fd_pr__pfet_01v8_hvt w=0.5 l=17 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* six 1/17 in series make one 1/102 (the kit's bins end at L = 20.2): the pair crosses near 50 nA,
+* inside the 0.5 uA budget, and its area keeps the threshold's mismatch near 10 mV
+XMR1 MIR   VSS MR1  VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 MR1   VSS MR2  VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 MR2   VSS MR3  VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4 MR3   VSS MR4  VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR5 MR4   VSS MR5  VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR6 MR5   VSS VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1 DET   VSS MA1  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2 MA1   VSS MA2  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 MA2   VSS MA3  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA4 MA3   VSS MA4  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA5 MA4   VSS MA5  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA6 MA5   VSS SRC  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1 DET   VSS MB1  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 MB1   VSS MB2  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3 MB2   VSS MB3  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB4 MB3   VSS MB4  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB5 MB4   VSS MB5  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB6 MB5   VSS SRC  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * degeneration
-* 2.4 MOhm sets the overdrive at the crossing, whose rise with temperature offsets the fall of Vt
-XRA  VDD   SRC  VSS sky130_fd_pr__res_high_po w=0.35 l=2500
+* 2.9 MOhm sets the overdrive at the crossing, whose rise with temperature offsets the fall of Vt
+XRA  VDD   SRC  VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
 * mirror, stacked to cut its leakage at ff 100 C
-XMM1 MIR   MIR  MN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMM2 MN1   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMM3 DET   MIR  MN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMM4 MN2   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM1 MIR   MIR  MN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM2 MN1   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM3 DET   MIR  MN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM4 MN2   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hysteresis: about a tenth more pull-down on DET once PON is high
 XMS  DET   PON  HYS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
