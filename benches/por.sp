@@ -1,8 +1,8 @@
 por: the power-on detector alone on a slow triangle, a 100 us and a 2 us supply ramp
 * Three copies of por, each loaded as in the macro: PON by 50 fF and a standard-cell input, PONB by
 * the 30 fF of two bootswitch gates.
-*   A: VDD from 0 to {vdd} in 20 ms, held 0.5 ms, back to 0 in 20 ms (about 0.09 mV/us either way,
-*      within 3 mV of a 100 ms ramp at tt; a 2 ms ramp read 17 mV late);
+*   A: VDD from 0 to {vdd} in 20 ms, held 0.5 ms, back to 0 in 20 ms (about 0.09 mV/us either way;
+*      against a 100 ms ramp each threshold reads at most 8 mV late, at ss_cold);
 *   B: VDD from 0 to {vdd} in 100 us;
 *   C: VDD from 0 to {vdd} in 2 us.
 * Prints por_rise_v and por_fall_v (VDD of A where PON crosses VDD/2), por_hyst_mv, por_idd_ua (A's

@@ -32,12 +32,11 @@ XMM2 MN1   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd
 XMM3 DET   MIR  MN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMM4 MN2   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hysteresis: about a tenth more pull-down on DET once PON is high
+* hysteresis: about a sixth more pull-down on DET once PON is high
 XMS  DET   PON  HYS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMH1 HYS   MIR  MH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMH2 MH1   MIR  MH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMH3 MH2   MIR  MH3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMH4 MH3   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=19 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH1 HYS   MIR  MH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2 MH1   MIR  MH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3 MH2   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * low-supply hold of DET: below about 0.6 V at ff 100 C the mirror still leaks more than the pair
 * carries, so the low-Vt MUP holds DET until MG lifts its gate against the leakage of the wide NG

@@ -336,3 +336,6 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   and a low-Vt pull-up on DET whose gate an HVT device lifts once the supply has passed that region.
 - **PON followed VDD below 0.3 V at ff 100 C.** Cause: the short PMOS of the PON driver leaked as much
   as its NMOS conducted. Fix: the NMOS doubled and the PMOS at L = 0.5 um.
+- **Hysteresis of about 56 mV at ss_cold at DC** (100 ms ramp, extrapolated), against 77 mV on the
+  bench's 20 ms ramp. Cause: the mirror leg of a tenth is weakest where the pair is least inverted.
+  Fix: a leg of about a sixth, 92 mV on the 100 ms ramp at ss_cold.
