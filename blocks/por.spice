@@ -27,10 +27,10 @@ XMB6 MB5   VSS SRC  SRC sky130_fd_pr__pfet_01v8_hvt w=1 l=17 nf=1 ad=0.29 as=0.2
 XRA  VDD   SRC  VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
 * mirror, stacked to cut its leakage at ff 100 C
-XMM1 MIR   MIR  MN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM2 MN1   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM3 DET   MIR  MN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM4 MN2   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM1 MIR   MIR  MN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM2 MN1   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM3 DET   MIR  MN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM4 MN2   MIR  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hysteresis: about a sixth more pull-down on DET once PON is high
 XMS  DET   PON  HYS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -339,3 +339,8 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
 - **Hysteresis of about 56 mV at ss_cold at DC** (100 ms ramp, extrapolated), against 77 mV on the
   bench's 20 ms ramp. Cause: the mirror leg of a tenth is weakest where the pair is least inverted.
   Fix: a leg of about a sixth, 92 mV on the 100 ms ramp at ss_cold.
+- **A dip to 1.2 V tripped por only after 42 us** with the mirror at 2/40 (scratch dip deck, tt).
+  Cause: about 1.5 pF on the mirror's gate holds the pull-down on DET while the pair's current falls.
+  Fix: the mirror back to 1/20, which trips in 7.7 us, at 11 mV of threshold mismatch (sigma) against
+  5.8 mV. Open: a dip to 0.9 V, where the pair carries almost nothing, leaves PON high for the whole dip
+  and gives a low pulse of about 1.3 us on recovery.
