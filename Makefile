@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow ctl-sim ctl-flow plots datasheet model
+.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow supply-dip ctl-sim ctl-flow plots datasheet model
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -67,6 +67,10 @@ cm-sweep: build
 # the whole circuit from a 100 us supply ramp at tt, a recorded run rather than a row
 power-up-slow:
 	$(SIGNOFF) sim signoff/boxhold.toml power_up_slow --corner tt --out build/power_up_slow
+
+# a 1 us supply dip to 1.5 V at 20 MS/s, the whole circuit at tt, a recorded run rather than a row
+supply-dip: build
+	$(SIGNOFF) sim signoff/boxhold.toml supply_dip --corner tt --out build/supply_dip
 
 # the controller's bench and reset test with the model, and its flow with OpenSTA at the slow and fast corners
 ctl-sim:
