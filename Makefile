@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow supply-dip ctl-sim ctl-flow plots datasheet model
+.PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow slow-ramp supply-dip ctl-sim ctl-flow plots datasheet model
 
 check: build test
 	@status=0; for config in $(CONFIGS); do \
@@ -67,6 +67,17 @@ cm-sweep: build
 # the whole circuit from a 100 us supply ramp at tt, a recorded run rather than a row
 power-up-slow:
 	$(SIGNOFF) sim signoff/boxhold.toml power_up_slow --corner tt --out build/power_up_slow
+
+# the power-on hold on the 100 us ramp at the five corners, on the reduced deck, side by side
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+slow-ramp: build
+	@mkdir -p build/slow_ramp; \
+	for corner in $(CORNERS); do echo $$corner; done | \
+	xargs -P 5 -L 1 sh -c '$(SIGNOFF) sim signoff/boxhold.toml slow_ramp --corner $$0 --out build/slow_ramp/$$0 > build/slow_ramp/$$0.txt 2>&1 || echo "slow_ramp $$0: signoff sim failed"'; \
+	status=0; for corner in $(CORNERS); do \
+	  grep -E "^slow_ramp" build/slow_ramp/$$corner.txt | grep -oE "(fwd_v|max_v|pon_v)=[^,]*" | tr '\n' ' ' | sed "s/^/$$corner: /"; echo; \
+	  grep -qE "fwd_v=" build/slow_ramp/$$corner.txt || status=1; \
+	done; exit $$status
 
 # a 1 us supply dip to 1.5 V at 20 MS/s, the whole circuit at tt, a recorded run rather than a row
 supply-dip: build

@@ -4,7 +4,7 @@ slow_ramp: the power-on hold on a 100 us supply ramp, with the blocks that take 
 * mode that the OTA would give it.
 * CLK and the 7/64 fs tone run at full level from t = 0, as from drivers powered before this supply.
 * Prints fwd_v and max_v over every bootswitch device and well from the start of the ramp to 2 us after
-* its end, from the same probes as the stress bench, and pon_v, PON at the end as a fraction of VDD.
+* its end, from the same probes as the stress bench, and pon_v, PON 1 ns before the end over VDD.
 .param fs=20e6 speed=1 ftone={7/64} amp=0.35 tramp=100u
 .param tper={1/fs}
 .param fin={ftone*fs}
@@ -51,7 +51,8 @@ tran 20p $&tstop 0 $&tmax
 let max_v = 0
 let fwd_v = -10
 .include stress_probes.spi
-meas tran pon_end find v(pon) at=$&tstop
+let t_last = tstop - 1n
+meas tran pon_end find v(pon) at=$&t_last
 let pon_v = pon_end / vsup
 print max_v fwd_v pon_v
 .endc

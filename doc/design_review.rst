@@ -157,7 +157,8 @@ shows it answered. Figures for each row are in the README's results table.
        bootswitch's gate and holds bot at VSS until VDD is valid; a PMOS from bot to VSS conducts with VDD
        at 0.
      - power_up bench at every corner (rows power_up_fwd, power_up_valid, power_up_stress); por bench
-       (rows por_rise, por_hyst, por_start_2u, por_start_100u, por_idd); slow_ramp bench (row slow_ramp_fwd)
+       (rows por_rise, por_hyst, por_start_2u, por_start_100u, por_idd); slow_ramp bench at the five
+       corners (``make slow-ramp``, recorded)
    * - P2
      - A supply dip trips the detector with rst_n high: the OTA runs open, the first phase after PON's
        rise holds a stale sample, and READY stays high throughout.
@@ -165,7 +166,8 @@ shows it answered. Figures for each row are in the README's results table.
      - PON leaves the macro; the controller takes PON low as a reset, so READY falls at once and the count
        after reset reloads from PON's rise.
      - the controller's bench with two detector trips (row ctl_failures) and the planted fault
-       ctl_ignores_pon; supply_dip bench, a 1 us dip to 1.5 V at 20 MS/s (row dip_valid)
+       ctl_ignores_pon; supply_dip bench, a 1 us dip to 1.5 V at 20 MS/s at tt (``make supply-dip``,
+       recorded)
    * - P3
      - Centring stage 2 cannot give 100 mV each side at ss_hot, and moving the output common mode alone
        breaks the hold_cm rows.
@@ -183,5 +185,6 @@ shows it answered. Figures for each row are in the README's results table.
      - power_up_fwd on the 100 us ramp at every corner is at least 220 CPU-minutes of the whole circuit.
      - medium
      - The 100 us ramp at every corner runs on a reduced deck (por, clkgen, the bias and the sampler); the
-       whole circuit on that ramp stays a recorded one-corner run.
-     - slow_ramp bench at every corner (row slow_ramp_fwd); ``make power-up-slow``
+       whole circuit on that ramp stays a recorded one-corner run. The reduced deck still takes about
+       28 minutes a corner, past what CI can hold, so it is a recorded run too.
+     - slow_ramp bench at the five corners (``make slow-ramp``, recorded); ``make power-up-slow``
