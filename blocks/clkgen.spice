@@ -27,11 +27,21 @@ XN A VDD Y VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} nf=1 ad={0.29*wn} as={0.29*w
 XP A VSS Y VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_tg
 
-.subckt clkgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B
+.subckt clkgen VDD VSS CLK RUN P1 P1B P1E P1EB P2 P2B
 
-* input buffer
-XIB1 CLK CKB VDD VSS clkgen_inv wn=0.84 wp=1.68
-XIB2 CKB CK  VDD VSS clkgen_inv wn=0.84 wp=1.68
+* run latch, set at a falling CLK edge and cleared at once by RUN low
+* the first phase after RUN rises is P2, so the first P1 is whole
+XRI  CLK CKN VDD VSS clkgen_inv wn=0.84 wp=1.68
+XRM1 RUNS MB M VDD VSS clkgen_nand2 wn=0.42 wp=0.42
+XRM2 M RUN MB VDD VSS clkgen_nand2 wn=0.42 wp=0.42
+XRMS CLK RUN RUNS VDD VSS clkgen_nand2 wn=0.42 wp=0.42
+XRS1 RUNT QB Q VDD VSS clkgen_nand2 wn=0.42 wp=0.42
+XRS2 Q RUN QB VDD VSS clkgen_nand2 wn=0.42 wp=0.42
+XRST M CKN RUNT VDD VSS clkgen_nand2 wn=0.42 wp=0.42
+
+* input buffer, both phases low while the latch is clear
+XIB1 CLK QB CKB VDD VSS clkgen_nor2 wn=0.84 wp=3.36
+XIB2 CKN QB CK  VDD VSS clkgen_nor2 wn=0.84 wp=3.36
 
 * non-overlap latch, fed back from the loaded complements
 XNA1 CK  P2B N1 VDD VSS clkgen_nand2 wn=1.68 wp=1.68
