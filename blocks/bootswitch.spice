@@ -1,4 +1,4 @@
-.subckt bootswitch VDD VSS IN OUT P1 P1B
+.subckt bootswitch VDD VSS IN OUT P1 P1B PONB
 
 * main switch and well lift
 * 36 um rather than 30, to take back the track lag that the kick capacitor on OUT adds
@@ -56,5 +56,14 @@ XM10 gd p1n gd2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XM11 gd2 md bot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak, so that g stays on ct until MT is off at hold start
 XM20 gd xb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-on hold
+XMHG gd PONB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wide, so that bot holds while MPRE lifts ct at about 0.65 V of the ramp (ss -40 C); the stack waits
+* for md, so bot is not pulled before the gate is down
+XMHB bot PONB hb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMHM hb md VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* weak, so that it drains the input's leakage with VDD at 0 but drags the floating well little later
+XMHL VSS VDD bot bot sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends bootswitch

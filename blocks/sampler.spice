@@ -1,8 +1,8 @@
-.subckt sampler VDD VSS INP INN XP XN OUTP OUTN VCMX P1 P1B P1E P1EB P2 P2B
+.subckt sampler VDD VSS INP INN XP XN OUTP OUTN VCMX P1 P1B P1E P1EB P2 P2B PONB
 
 * input switches
-XBSP VDD VSS INP TPP P1 P1B bootswitch
-XBSN VDD VSS INN TPN P1 P1B bootswitch
+XBSP VDD VSS INP TPP P1 P1B PONB bootswitch
+XBSN VDD VSS INN TPN P1 P1B PONB bootswitch
 
 * kick compensation
 * P1EB falls as P1E rises and takes back the charge that the bottom-plate switches push onto the top plates

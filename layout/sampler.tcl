@@ -63,7 +63,7 @@ proc label_on {text layer x y {size 0.3}} {
 # channel: one horizontal metal3 track a net, joined by metal2 drops
 
 set pitch 0.8
-set channel {VSS P1 P1E IN OUT bot g ng gd VCMX nx xb XP gd2 XN n1 OUTX md P2 p1n P2B x P1EB ct VDD}
+set channel {VSS PONB hb P1 P1E IN OUT bot g ng gd VCMX nx xb XP gd2 XN n1 OUTX md P2 p1n P2B x P1EB ct VDD}
 set i 0
 foreach net $channel {
     set track($net) [expr {$i * $pitch}]
@@ -326,9 +326,17 @@ set prow [expr {$channel_top + 1.0}]
 set gap 2.0
 set clearance 1.4
 
+# power-on hold first, the PMOS in an n-well of its own at bot
+lassign [row 2.0 $nrow 1 {
+    XMHL  sky130_fd_pr__pfet_01v8_lvt 0.42 1    1 {VSS VDD bot bot}
+    XMHG  sky130_fd_pr__nfet_01v8_lvt 1    0.5  1 {gd PONB VSS VSS}
+    XMHB  sky130_fd_pr__nfet_01v8_lvt 12   0.15 2 {bot PONB hb VSS}
+    XMHM  sky130_fd_pr__nfet_01v8_lvt 12   0.15 2 {hb md VSS VSS}
+}] x
+
 # substrate NMOS, bulk at VSS. The devices gated by P1 come last, right of every logic node's drop,
 # so no drop of a logic node crosses the P1 track.
-lassign [row 2.0 $nrow 1 {
+lassign [row [expr {$x + $gap}] $nrow 1 {
     XM18  sky130_fd_pr__nfet_01v8_lvt 1    0.5  1 {x md nx VSS}
     XM19  sky130_fd_pr__nfet_01v8_lvt 4    0.5  1 {nx p1n VSS VSS}
     XMNX  sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {xb x VSS VSS}
@@ -405,7 +413,7 @@ foreach {name size cx net plate} {XCX 2.5 10.0 x VSS XCV 4.0 17.0 ct VDD} {
     riser $plate $strip [expr {$prow + 9.0}] 0.48
 }
 
-foreach net {VDD VSS P1 IN OUT} {
+foreach net {VDD VSS P1 PONB IN OUT} {
     reach $net $right
 }
 shield VSS 0.0
@@ -548,7 +556,7 @@ foreach x [list [expr {-2.5 * $px}] [expr {2.5 * $px}]] {
 }
 
 # channel of the sampler between the bootswitches
-foreach net {VDD VSS P1} {
+foreach net {VDD VSS P1 PONB} {
     reach $net [expr {-$edge}]
     reach $net $edge
 }
@@ -561,7 +569,8 @@ set ports [list VDD 0 $track(VDD) VSS 0 $track(VSS) \
     INP [expr {-$edge - 2.0}] $track(IN) INN [expr {$edge + 2.0}] $track(IN) \
     XP -6.0 $track(XP) XN 6.0 $track(XN) OUTP -21.0 $track(OUTP) OUTN 21.0 $track(OUTN) \
     VCMX -2.0 $track(VCMX) P1 0 $track(P1) P1B [expr {-$edge + 2.0}] [expr {$channel_top + 0.8}] \
-    P1E -2.0 $track(P1E) P1EB -2.0 $track(P1EB) P2 -20.0 $track(P2) P2B -20.0 $track(P2B)]
+    P1E -2.0 $track(P1E) P1EB -2.0 $track(P1EB) P2 -20.0 $track(P2) P2B -20.0 $track(P2B) \
+    PONB 0 $track(PONB)]
 set index 1
 foreach {net x y} $ports {
     label_on $net m3 $x $y [expr {$net eq "P1B" ? 0.6 : 0.4}]
