@@ -14,7 +14,7 @@ Rspd spds speed 1k
 xbias vdd vss speed ib vcm vcmx bias
 Vinp inp 0 {vdrv}
 Vinn inn 0 {vdrv}
-xsamp vdd vss inp inn xp xn outp outn vcmx vss vdd vss vdd vdd vss sampler
+xsamp vdd vss inp inn xp xn outp outn vcmx vss vdd vss vdd vdd vss vss sampler
 xota vdd vss xp xn outp outn o1p o1n c1o c2o vcb1 vcb2 vr1 ib vss vdd ota
 xcmfb vdd vss outp outn o1p o1n vcm vr1 vcb1 vcb2 c1c c2c vss vdd vdd vss cmfb
 Clp outp 0 1p

@@ -12,7 +12,7 @@ xbias vdd vss speed ib vcm vcmx bias
 Vinp inp 0 {vdrv}
 Vinn inn 0 {vdrv}
 * Sampler clocks P1 P1B P1E P1EB P2 P2B = 0 1 0 1 1 0 (hold).
-xsamp vdd vss inp inn fp fn outp outn vcmx vss vdd vss vdd vdd vss sampler
+xsamp vdd vss inp inn fp fn outp outn vcmx vss vdd vss vdd vdd vss vss sampler
 xota vdd vss xp xn outp outn o1p o1n c1o c2o vcb1 vcb2 vr1 ib vss vdd ota
 xcmfb vdd vss outp outn o1p o1n vcm vr1 vcb1 vcb2 c1c c2c vss vdd vdd vss cmfb
 Clp outp 0 1p

@@ -15,7 +15,7 @@ Vspd spds 0 {speed*vdd}
 Rspd spds speed 1k
 Rinp inps inp 50
 Rinn inns inn 50
-Xdut vdd vss clk speed inp inn outp outn vcm boxhold
+Xdut vdd vss clk speed inp inn outp outn vcm pon boxhold
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

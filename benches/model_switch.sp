@@ -14,38 +14,38 @@ Vp1b p1b 0 pulse({vdd} 0 1n 0.2n 0.2n 23.8n 50n)
 * series paths, one a level: P1 clocked, P1E and P2 on, INP and INN 0.1 V above the level, OUTP and OUTN at it
 Vi0 i0 0 {vfirst+0*vstep+vdrop}
 Vo0 o0 0 {vfirst+0*vstep}
-x0 vdd vss i0 i0 xp0 xn0 o0 o0 vcmx p1 p1b vdd vss vdd vss sampler
+x0 vdd vss i0 i0 xp0 xn0 o0 o0 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi1 i1 0 {vfirst+1*vstep+vdrop}
 Vo1 o1 0 {vfirst+1*vstep}
-x1 vdd vss i1 i1 xp1 xn1 o1 o1 vcmx p1 p1b vdd vss vdd vss sampler
+x1 vdd vss i1 i1 xp1 xn1 o1 o1 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi2 i2 0 {vfirst+2*vstep+vdrop}
 Vo2 o2 0 {vfirst+2*vstep}
-x2 vdd vss i2 i2 xp2 xn2 o2 o2 vcmx p1 p1b vdd vss vdd vss sampler
+x2 vdd vss i2 i2 xp2 xn2 o2 o2 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi3 i3 0 {vfirst+3*vstep+vdrop}
 Vo3 o3 0 {vfirst+3*vstep}
-x3 vdd vss i3 i3 xp3 xn3 o3 o3 vcmx p1 p1b vdd vss vdd vss sampler
+x3 vdd vss i3 i3 xp3 xn3 o3 o3 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi4 i4 0 {vfirst+4*vstep+vdrop}
 Vo4 o4 0 {vfirst+4*vstep}
-x4 vdd vss i4 i4 xp4 xn4 o4 o4 vcmx p1 p1b vdd vss vdd vss sampler
+x4 vdd vss i4 i4 xp4 xn4 o4 o4 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi5 i5 0 {vfirst+5*vstep+vdrop}
 Vo5 o5 0 {vfirst+5*vstep}
-x5 vdd vss i5 i5 xp5 xn5 o5 o5 vcmx p1 p1b vdd vss vdd vss sampler
+x5 vdd vss i5 i5 xp5 xn5 o5 o5 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi6 i6 0 {vfirst+6*vstep+vdrop}
 Vo6 o6 0 {vfirst+6*vstep}
-x6 vdd vss i6 i6 xp6 xn6 o6 o6 vcmx p1 p1b vdd vss vdd vss sampler
+x6 vdd vss i6 i6 xp6 xn6 o6 o6 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi7 i7 0 {vfirst+7*vstep+vdrop}
 Vo7 o7 0 {vfirst+7*vstep}
-x7 vdd vss i7 i7 xp7 xn7 o7 o7 vcmx p1 p1b vdd vss vdd vss sampler
+x7 vdd vss i7 i7 xp7 xn7 o7 o7 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi8 i8 0 {vfirst+8*vstep+vdrop}
 Vo8 o8 0 {vfirst+8*vstep}
-x8 vdd vss i8 i8 xp8 xn8 o8 o8 vcmx p1 p1b vdd vss vdd vss sampler
+x8 vdd vss i8 i8 xp8 xn8 o8 o8 vcmx p1 p1b vdd vss vdd vss vss sampler
 
 * charge: P1 clocked, P1E on, P2 off; INP steps by 0.1 V from 50 ohm in the second track phase
 Vqs qs 0 pwl(0 {4/9*vdd} 60n {4/9*vdd} 60.1n {4/9*vdd+0.1})
 Rqs qs qp 50
 Vqn qn 0 {4/9*vdd}
 Rqn qn qnn 50
-xq vdd vss qp qnn xpq xnq vcm vcm vcmx p1 p1b vdd vss vss vdd sampler
+xq vdd vss qp qnn xpq xnq vcm vcm vcmx p1 p1b vdd vss vss vdd vss sampler
 
 .options method=gear reltol=1e-4
 

@@ -15,7 +15,7 @@ Vina ina_s 0 {vdrv} ac 0.5
 Vinb_a inb_s 0 {vdrv} ac -0.5
 Rina ina_s inpa 50
 Rinb_a inb_s inna 50
-xsa vdd vss inpa inna xpa xna outpa outna vcmxa vss vdd vss vdd vdd vss sampler
+xsa vdd vss inpa inna xpa xna outpa outna vcmxa vss vdd vss vdd vdd vss vss sampler
 xoa vdd vss xpa xna outpa outna o1pa o1na vctl1a vctl2a vcb1a vcb2a vr1a iba vss vdd ota
 xca vdd vss outpa outna o1pa o1na vcma vr1a vcb1a vcb2a vctl1a vctl2a vss vdd vdd vss cmfb
 Cla outpa 0 1p
@@ -41,7 +41,7 @@ Rdpb dpb_s dpb 50
 Rdnb dnb_s dnb 50
 Vinpb inpb 0 {vdrv}
 Vinnb innb 0 {vdrv}
-xsb vdd vss inpb innb xpb xnb dpb dnb vcmxb vss vdd vdd vss vdd vss sampler
+xsb vdd vss inpb innb xpb xnb dpb dnb vcmxb vss vdd vdd vss vdd vss vss sampler
 xob vdd vss xpb xnb oapb oanb o1pb o1nb vctl1b vctl2b vcb1b vcb2b vr1b ibb vdd vss ota
 xcb vdd vss oapb oanb o1pb o1nb vcmb vr1b vcb1b vcb2b vctl1b vctl2b vdd vss vss vdd cmfb
 Clpb oapb 0 1p
@@ -66,7 +66,7 @@ Rdpc dpc_s dpc 50
 Rdnc dnc_s dnc 50
 Vinpc inpc 0 {vdrv}
 Vinnc innc 0 {vdrv}
-xsc vdd vss inpc innc xpc xnc dpc dnc vcmxc vss vdd vss vdd vdd vss sampler
+xsc vdd vss inpc innc xpc xnc dpc dnc vcmxc vss vdd vss vdd vdd vss vss sampler
 xoc vdd vss xpc xnc oapc oanc o1pc o1nc vctl1c vctl2c vcb1c vcb2c vr1c ibc vdd vss ota
 xcc vdd vss oapc oanc o1pc o1nc vcmc vr1c vcb1c vcb2c vctl1c vctl2c vdd vss vss vdd cmfb
 Clpc oapc 0 1p

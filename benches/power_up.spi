@@ -21,7 +21,7 @@ Vinp inps 0 sin({vincm} {amp} {fin} 0 0 20)
 Vinn inns 0 sin({vincm} {-amp} {fin} 0 0 20)
 Rinp inps inp 50
 Rinn inns inn 50
-Xdut vdd vss clk speed inp inn outp outn vcm boxhold
+Xdut vdd vss clk speed inp inn outp outn vcm pon boxhold
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

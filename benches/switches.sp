@@ -22,38 +22,38 @@ Vp1b p1b 0 pulse({vdd} 0 1n 0.2n 0.2n 23.8n 50n)
 
 * Bottom-plate switches: clocks P1 P1B P1E P1EB P2 P2B = 0 1 1 0 0 1, bootswitches and flip switches off.
 Vcma cma 0 {4/9*vdd}
-xbpa vdd vss cma cma xpa xna cma cma vcmx vss vdd vdd vss vss vdd sampler
+xbpa vdd vss cma cma xpa xna cma cma vcmx vss vdd vdd vss vss vdd vss sampler
 Ia1 0 xpa 100u
 Ia2 0 xna 100u
-xbpb vdd vss cma cma xpb xnb cma cma vcmx vss vdd vdd vss vss vdd sampler
+xbpb vdd vss cma cma xpb xnb cma cma vcmx vss vdd vdd vss vss vdd vss sampler
 Ib1 0 xpb 100u
 Ib2 xnb 0 100u
 
 * Series paths: INP, INN at V + 10 mV; P1 clocked, P1E on, P2 on; OUTP, OUTN at V.
 Vi0 i0 0 {vlo+0*0.1+0.01}
 Vo0 o0 0 {vlo+0*0.1}
-x0 vdd vss i0 i0 xp0 xn0 o0 o0 vcmx p1 p1b vdd vss vdd vss sampler
+x0 vdd vss i0 i0 xp0 xn0 o0 o0 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi1 i1 0 {vlo+1*0.1+0.01}
 Vo1 o1 0 {vlo+1*0.1}
-x1 vdd vss i1 i1 xp1 xn1 o1 o1 vcmx p1 p1b vdd vss vdd vss sampler
+x1 vdd vss i1 i1 xp1 xn1 o1 o1 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi2 i2 0 {vlo+2*0.1+0.01}
 Vo2 o2 0 {vlo+2*0.1}
-x2 vdd vss i2 i2 xp2 xn2 o2 o2 vcmx p1 p1b vdd vss vdd vss sampler
+x2 vdd vss i2 i2 xp2 xn2 o2 o2 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi3 i3 0 {vlo+3*0.1+0.01}
 Vo3 o3 0 {vlo+3*0.1}
-x3 vdd vss i3 i3 xp3 xn3 o3 o3 vcmx p1 p1b vdd vss vdd vss sampler
+x3 vdd vss i3 i3 xp3 xn3 o3 o3 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi4 i4 0 {vlo+4*0.1+0.01}
 Vo4 o4 0 {vlo+4*0.1}
-x4 vdd vss i4 i4 xp4 xn4 o4 o4 vcmx p1 p1b vdd vss vdd vss sampler
+x4 vdd vss i4 i4 xp4 xn4 o4 o4 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi5 i5 0 {vlo+5*0.1+0.01}
 Vo5 o5 0 {vlo+5*0.1}
-x5 vdd vss i5 i5 xp5 xn5 o5 o5 vcmx p1 p1b vdd vss vdd vss sampler
+x5 vdd vss i5 i5 xp5 xn5 o5 o5 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi6 i6 0 {vlo+6*0.1+0.01}
 Vo6 o6 0 {vlo+6*0.1}
-x6 vdd vss i6 i6 xp6 xn6 o6 o6 vcmx p1 p1b vdd vss vdd vss sampler
+x6 vdd vss i6 i6 xp6 xn6 o6 o6 vcmx p1 p1b vdd vss vdd vss vss sampler
 Vi7 i7 0 {vlo+7*0.1+0.01}
 Vo7 o7 0 {vlo+7*0.1}
-x7 vdd vss i7 i7 xp7 xn7 o7 o7 vcmx p1 p1b vdd vss vdd vss sampler
+x7 vdd vss i7 i7 xp7 xn7 o7 o7 vcmx p1 p1b vdd vss vdd vss vss sampler
 
 .options method=gear
 

@@ -1,7 +1,8 @@
-.subckt boxhold VDD VSS CLK SPEED INP INN OUTP OUTN VCM
-xclk   VDD VSS CLK P1 P1B P1E P1EB P2 P2B clkgen
+.subckt boxhold VDD VSS CLK SPEED INP INN OUTP OUTN VCM PON
+xpor   VDD VSS PON PONB por
+xclk   VDD VSS CLK PON P1 P1B P1E P1EB P2 P2B clkgen
 xbias  VDD VSS SPEED IB VCM VCMX bias
-xsamp  VDD VSS INP INN XP XN OUTP OUTN VCMX P1 P1B P1E P1EB P2 P2B sampler
+xsamp  VDD VSS INP INN XP XN OUTP OUTN VCMX P1 P1B P1E P1EB P2 P2B PONB sampler
 xota   VDD VSS XP XN OUTP OUTN O1P O1N VCTL1 VCTL2 VCB1 VCB2 VR1 IB P1 P1B ota
 xcmfb  VDD VSS OUTP OUTN O1P O1N VCM VR1 VCB1 VCB2 VCTL1 VCTL2 P1 P1B P2 P2B cmfb
 
