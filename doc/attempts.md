@@ -224,3 +224,47 @@ near 20 MHz) leaves the same order. A follower with a 230 kohm inner node and a 
 reached 40 ohm at 1 MHz but peaked at 1.27 kohm near 22 MHz in its small-signal test and was not taken
 further. Attempt 2 is kept. The charge itself is the remaining lever: a wider switch across XP and XN
 carries more of the differential charge, but it changes the drawn sampler.
+
+### Power-on hold (attempts 4 to 6)
+
+The plan's answer to the three events moves the hold out of the bootswitch's own logic. The clock
+generator keeps P1, P1E and P2 low until RUN (PON) rises, and PONB acts inside each bootswitch.
+Attempt 4 was judged in a scratch power_up deck at ss_cold that stops 8 samples after the ramp: the
+extracted sampler of commit 9bf3bd5 with the new devices added to its netlist by hand, the new clock
+generator, and PON and PONB from bench sources switching at 1.25 V of the ramp (PONB following VDD
+below). Figures are fwd_v in volts at ss_cold.
+
+| step | change | ss_cold |
+|---|---|---|
+| 4a | PONB pulls gd (1/0.15 low-Vt) and bot (0.42/1); a PMOS from bot to VSS with its gate at VDD (0.42/1) | 0.316 |
+| 4b | 4a with a low-Vt hold on bot, a stronger gd pull (2 um) and a low-Vt PMOS of 1/0.35 | 0.372 |
+| 4c | 4a with a 4 um gd pull and the low-Vt PMOS at 0.42/1 | 0.326 |
+| 4d | 4c with bot held by a low-Vt stack on PONB and md, 6 um | 0.293 |
+| 4e | 4d with a 12 um stack (the gd pull at 1/0.5 gives the same) | 0.272 |
+| 4f | 4e with the PMOS taken from bot to VDD, diode-connected | 0.310 |
+
+In 4a the operating point with VDD at 0 still left bot 0.32 V above its deep n-well. In 4b the hold on
+bot, gated by PONB alone, pulled bot and through CB ct down while the gate was still up, and ct fell
+0.37 V behind VDD. With the gate pulled early (4c) MPRE lifts ct by about 0.2 V within 20 ns at 0.63 V
+of the ramp, and CB lifts bot 0.33 V over the top plate, which still sits near 0.27 V. Gating the bot
+hold with md as well (4d, 4e) lets it act only once the gate is down, and holds bot through the lift.
+Any stronger path from bot (1 um PMOS, or the diode to VDD of 4f) drags the floating group and opens
+the junction at MPRE instead.
+
+Attempt 5 is the circuit of 4e committed with its layout, judged on its own extraction in the whole
+power_up deck (80 samples) with bench sources for PON and PONB at 1.25 V. Attempt 6 is the same
+circuit with the first cut of the detector (commit c3c3259) in `signoff sim signoff/boxhold.toml
+power_up`.
+
+| attempt | ss_cold | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 5 | power-on hold, bench-source PON and PONB at 1.25 V (extracted) | **0.304** | 0.231 | 0.205 | 0.266 | 0.250 |
+| 6 | the same with the detector's first cut (extracted) | no sample | no sample | not run | not run | not run |
+
+The runs of attempt 5 at ss_hot, ff_cold and ff_hot stop 8 samples after the ramp, where every event
+lies; at ss_cold and tt they hold the whole record, and power_up_valid reads 57 and 33. At 1.6 V the
+sources give 0.304 V at ss_cold as well. In attempt 6 the detector keeps PON low through the whole
+record at ss_cold and tt, so the clock never starts and the bench finds no sample. Over the ramp alone
+the probes read 0.387 V at ss_cold, because PONB stays below 0.12 V until VDD passes 0.68 V and the gate
+discharge comes too late, and 0.259 V at tt. The row stays open at ss_cold, 4 mV over the limit with an
+ideal detector.

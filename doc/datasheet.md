@@ -46,6 +46,7 @@ mode with the Miller capacitors reset.
 | INP, INN | input | 1.4 Vpp differential on VCM (within 50 mV), from 50 ohm |
 | OUTP, OUTN | output | the held sample, valid at the end of hold, for 1 pF a side |
 | VCM | output | 4/9 VDD, the common-mode reference for the input driver (11.3 kohm, 3.6 pF on chip) |
+| PON | output | power-on: low until VDD passes the detector's rising threshold (1.25 to 1.6 V), and again below its falling threshold; the clock phases run only while it is high |
 
 The controller's pins are in the section on boxhold_ctl below.
 
@@ -180,6 +181,7 @@ layout is drawn by layout/sampler.tcl.
 | P1, P1B | input | track phase and its complement (P1B is not used inside the bootswitch) |
 | P1E, P1EB | input | early track phase, opens the bottom plates, and its complement |
 | P2, P2B | input | hold phase and its complement, for the flip switches |
+| PONB | input | complement of PON from the detector, high while the supply ramps; low in operation |
 
 #### Operation
 
@@ -220,6 +222,7 @@ to about 0.93 VDD at the full supply. MS sits in an isolated p-well, which is th
 | nx | | | inside the pull-down of x |
 | xb | VSS | VDD | complement of x, gate of M20 |
 | p1n | VSS | VDD | local complement of P1 |
+| hb | floating | VSS | inside the power-on hold of bot |
 
 The complement of P1 is made inside the cell (p1n) because P1B from the clock generator overshoots VDD
 by up to 51 mV as P1 rises. Every NMOS on P1B has VSS on its bulk, so P1B alone would break the
@@ -260,6 +263,7 @@ discharge devices.
 | isolated p-well in deep n-well | bot | MS, MB |
 | isolated p-well in deep n-well | gd | M7 |
 | n-well | ct | MT, MPRE, MP12b, MP21 |
+| n-well | bot | MHL |
 | n-well | VDD | every other PMOS |
 | substrate | VSS | every other NMOS |
 
@@ -273,25 +277,40 @@ While VDD ramps up with the clock and the input already running, the switch must
 within 0.3 V of forward bias (row power_up_fwd). The hazards are the precharge device MPRE, whose drain
 at VDD sits in the n-well at ct, and the p-well at bot, whose junctions face IN, OUT and the deep
 n-well at VDD. At the full supply ct never falls more than VDD - VB below VDD, and bot is held at VSS
-in hold. During the ramp neither holds unless the hold logic works at low supply, and no device
-conducts much below about 0.5 V at ss -40 C.
+in hold. During the ramp neither holds unless something conducts, and at ss -40 C no low-Vt device
+conducts much below about 0.6 V.
 
-The circuit therefore works in two regimes. Below about 0.6 V, CB is not charged and ct, bot and g
-float together. MP21, a PMOS from bot to ct with its gate on ct, keeps bot from rising above ct, and
-XCV (35 fF from ct to VDD) keeps the group close to VDD as the input swings. Above about 0.6 V the hold
-logic takes over in this order: md and p1n rise through low-Vt pull-ups (MP13, MP15, MPI), x falls
-through the low-Vt stack M18 and M19, xb rises, and M20 with the low-Vt cascode M7 pulls g to VSS.
-MPRE then holds ct at VDD while MD takes bot to VSS and CB charges. The gate must come down before MD
-pulls bot, because MPRE with its gate on ct cannot hold ct against the pull.
+The power-on detector holds the switches in hold until VDD is valid. PON is RUN of the clock
+generator, so P1, P1E and P2 stay low through the ramp, and PONB, which should follow VDD from the
+lowest supply at which a gate conducts, acts inside each bootswitch:
 
-The remaining margin is set at ss -40 C, where the logic wakes up latest. Three events come close to
-the limit there (power_up bench at ss_cold, extracted sampler, commit cbd89ac):
+| device | gate | action |
+|---|---|---|
+| MHG | PONB | pulls gd to VSS, so the cascode M7 discharges g as soon as it conducts and MPRE can hold ct |
+| MHB, MHM | PONB, md | hold bot at VSS once md is high, that is once the gate is down |
+| MHL | VDD | a low-Vt PMOS from bot to VSS, conducting only while bot is above VDD: with VDD at 0 it drains the input's leakage into the p-well |
 
-| time | event | junction | forward bias |
-|---|---|---|---|
-| start of ramp | the operating point with VDD at 0 leaves bot at 0.36 V, leaning towards the driven input | p-well at bot over the deep n-well | 0.356 V |
-| about 0.9 us (VDD 0.76 V) | MD starts to pull bot about 5 ns before xb discharges g | VDD over ct at MPRE | 0.353 V |
-| about 1.35 us (VDD 1.15 V) | first hold after the clock generator's 250 ns start-up track phase, with CB charged for a supply 0.2 V lower | VDD over ct at MPRE | 0.342 V |
+Up to about 0.6 V at ss -40 C, ct, bot and g float together. MP21 keeps bot from rising above ct, and
+the deep n-well and XCV carry the group up with VDD, about 0.15 V behind it. Nothing may pull bot in
+this range, because ct would follow through CB and open the junction at MPRE, so the bot hold waits
+for md. At about 0.63 V gd falls, g follows through M7, md rises and MPRE lifts ct to VDD within about
+20 ns. CB pushes bot up with ct, towards the top plate, which still sits near 0.27 V, while MHB and MHM
+pull it down. That lift and the operating point with VDD at 0 set the remaining forward bias.
+
+With PON and PONB from bench sources switching at 1.25 V of the 2 us ramp (1.6 V gives the same
+figures, since every event lies below 0.8 V), the power_up bench on the extracted sampler reads:
+
+| corner | power_up_fwd | event |
+|---|---|---|
+| ss_cold | 0.304 V | bot over the top plate as MPRE lifts ct, at 0.64 V |
+| tt | 0.231 V | the same, at 0.53 V |
+| ss_hot | 0.205 V | the same, at 0.50 V |
+| ff_cold | 0.266 V | VDD over ct at the first hold starts, at the end of the ramp |
+| ff_hot | 0.250 V | the same as ff_cold |
+
+The operating point with VDD at 0 leaves bot 0.27 V above its deep n-well at ss_cold. The detector's
+first cut does not yet release PON within the bench's record after a 2 us ramp, and at ss -40 C its
+PONB follows VDD only above about 0.9 V.
 
 #### Probed nodes
 
@@ -344,6 +363,11 @@ P1. The chain is skewed so that only the edge that ends P1 is slow, which sets t
 the P2 to P1 gap short at the slow corners. Every true and complement pair comes from one node through an
 inverter on one side and an always-on transmission gate on the other, then two equal drivers, so both
 edges of a pair cross together.
+
+The phases run only while RUN (PON in the top) is high. A latch set by the falling CLK edge after RUN
+rises, and cleared at once by RUN low, gates both halves of the buffered clock, so P1, P1E and P2 stay
+low while RUN is low. The first phase after RUN rises is P2, and the first P1 is whole. A fall of RUN
+in the middle of P1 ends it through the normal sequence, P1E first.
 
 ## Controller
 

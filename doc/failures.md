@@ -318,3 +318,25 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   logic wakes at 0.6 to 0.7 V of the ramp at ss -40 C, the operating point with VDD at 0 leaves bot at
   0.36 V, and the clock generator's first track phase lasts 250 ns while VDD rises 0.2 V. Open (row
   power_up_fwd, signoff/pending).
+
+## Power-on hold
+
+- **A hold on bot gated by PONB alone pulled ct 0.37 V behind VDD at ss_cold** (scratch power_up deck).
+  Cause: it conducts from about 0.55 V of the ramp, before the gate is down, and CB carries ct down with
+  bot while MPRE is still off. Fix: the hold is a low-Vt stack gated by PONB and md, so it acts only once
+  gd and g have fallen.
+- **MPRE lifted bot 0.33 V over the top plate at 0.63 V of the ramp.** Cause: once g falls, MPRE closes
+  the 0.2 V by which the floating ct lags VDD within 20 ns, and CB lifts the undriven bot with it. Fix:
+  the stack is 12 um, wide enough to hold bot through the lift.
+- **pfet_01v8_lvt at L = 0.15 stopped ngspice with 'could not find a valid modelname'.** The kit's
+  low-Vt PMOS bins start at L = 0.35.
+- **The new PMOS on bot broke nwell.7 beside the cascode's deep n-well** (Magic DRC, 4.5 um). Fix: the
+  power-on devices start the NMOS row, far from both deep n-wells.
+- **The hand-added devices read 0.272 V, their extraction 0.304 V at ss_cold** (same deck, PON from a
+  source at 1.25 V). Cause: the stack's wiring adds capacitance on bot and md. Open.
+- **With the detector's first cut the clock never starts in the power_up deck** (ss_cold and tt, 6 us
+  after the start of the 2 us ramp), so no sample is found and the three power_up rows have no figure.
+  Cause: DET, held at VDD by XCD during the fast ramp, decays by about 0.1 V in 0.4 us at tt, and PON
+  stays low through the whole record. At ss_cold PONB reads 0.12 V at VDD = 0.68 V and follows VDD only above
+  0.9 V, too late for the gate discharge. The PONB load in the macro is estimated at 80 fF (gates and
+  the track across the sampler), against the 30 fF of the detector's bench. Open, with the detector.
