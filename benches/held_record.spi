@@ -11,7 +11,9 @@
 .csparam ncm={ncm}
 .csparam coherent={coherent}
 .csparam tper={tper}
-.csparam tstop={(nwarm+ns+0.6)*tper}
+* one period spare: the operating point can leave the clock generator's run latch clear, and the
+* first P1 then follows the first falling CLK edge
+.csparam tstop={(nwarm+ns+1.6)*tper}
 .csparam tmax={tper/500}
 
 VDD vdd 0 {vdd}

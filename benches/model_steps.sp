@@ -24,7 +24,8 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 save outp outn inps inns clk xdut.xp xdut.xn xdut.p1e xdut.p2
-let tstop = (nwarm + nlevel + 0.6) * tper
+* one period spare, for a run latch left clear by the operating point
+let tstop = (nwarm + nlevel + 1.6) * tper
 tran 20p $&tstop 0 $&tmax
 let vh = vdd / 2
 let vind = v(inps) - v(inns)
