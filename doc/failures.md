@@ -337,9 +337,10 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
 - **With the detector's first cut the clock never starts in the power_up deck** (ss_cold and tt, 6 us
   after the start of the 2 us ramp), so no sample is found and the three power_up rows have no figure.
   Cause: DET, held at VDD by XCD during the fast ramp, decays by about 0.1 V in 0.4 us at tt, and PON
-  stays low through the whole record. At ss_cold PONB reads 0.12 V at VDD = 0.68 V and follows VDD only above
-  0.9 V, too late for the gate discharge. The PONB load in the macro is estimated at 80 fF (gates and
-  the track across the sampler), against the 30 fF of the detector's bench. Open, with the detector.
+  stays low through the whole record. At ss_cold PONB reads 0.12 V at VDD = 0.68 V and follows VDD
+  only above 0.9 V, too late for the gate discharge. The PONB load in the macro is estimated at 80 fF
+  (gates and the track across the sampler), against the 30 fF of the detector's bench. Open, with the
+  detector.
 - **track_hold found no hold end for its last sample after the clock generator gained RUN.** Cause: with
   CLK high at t = 0 the operating point leaves the run latch clear, so the first P1 follows the first
   falling CLK edge and every sample comes one period later. Fix: the record benches (held_record.spi,
