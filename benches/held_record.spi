@@ -11,7 +11,9 @@
 .csparam ncm={ncm}
 .csparam coherent={coherent}
 .csparam tper={tper}
-.csparam tstop={(nwarm+ns+0.6)*tper}
+* one period spare: the operating point can leave the clock generator's run latch clear, and the
+* first P1 then follows the first falling CLK edge
+.csparam tstop={(nwarm+ns+1.6)*tper}
 .csparam tmax={tper/500}
 
 VDD vdd 0 {vdd}
@@ -24,7 +26,7 @@ Vinp inps 0 sin({vincm} {amp} {fin} 0 0 20)
 Vinn inns 0 sin({vincm} {-amp} {fin} 0 0 20)
 Rinp inps inp 50
 Rinn inns inn 50
-Xdut vdd vss clk speed inp inn outp outn vcm boxhold
+Xdut vdd vss clk speed inp inn outp outn vcm pon boxhold
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
