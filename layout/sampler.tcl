@@ -232,16 +232,22 @@ proc row {x y_near side devices} {
 }
 
 # transistors from the kit's generator; side 1 has the channel above the device, -1 below.
-# The guard ring's edge nearer the channel lies on y_near; nets are drain gate source bulk.
-proc mos {name type W l nf x y_near side nets} {
+# The guard ring's edge nearer the channel lies on y_near; nets are drain gate source bulk. A mirrored
+# device has its drains, gate joint and bulk tap on the right.
+proc mos {name type W l nf x y_near side nets {mirror 0}} {
     lassign $nets nd ng ns nb
     set w [expr {double($W) / $nf}]
     set cell [device $type $W $l $nf $side]
     lassign [ring $cell] ring_x ring_y
     set y [expr {$y_near - $side * $ring_y}]
+    set m [expr {$mirror ? -1 : 1}]
 
     at $x $y $x $y
-    getcell $cell child 0 0
+    if {$mirror} {
+        getcell $cell h child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
     identify $name
 
     # finger geometry as the generator draws it
@@ -251,13 +257,12 @@ proc mos {name type W l nf x y_near side nets} {
     set gy [expr {$w / 2.0 + $gate_to_contact}]
 
     # gate straps on both sides, joined over the left side of the ring
-    set gx1 [expr {$x - ($nf - 1) * $p / 2.0 - 0.145}]
-    set gx2 [expr {$x + ($nf - 1) * $p / 2.0 + 0.145}]
+    set gx2 [expr {$x + $m * (($nf - 1) * $p / 2.0 + 0.145)}]
     set near_y [expr {$y + $side * $gy}]
     set far_y [expr {$y - $side * $gy}]
-    set lx [expr {$x - $ring_x}]
+    set lx [expr {$x - $m * $ring_x}]
     foreach sy [list $near_y $far_y] {
-        rect m1 [expr {$lx - 0.07}] [expr {$sy - 0.115}] $gx2 [expr {$sy + 0.115}]
+        rect m1 [expr {$lx - $m * 0.07}] [expr {$sy - 0.115}] $gx2 [expr {$sy + 0.115}]
     }
     rect m1 [expr {$lx - 0.07}] [expr {$far_y - 0.115}] [expr {$lx + 0.07}] [expr {$near_y + 0.115}]
     drop $ng $x $near_y
@@ -271,21 +276,21 @@ proc mos {name type W l nf x y_near side nets} {
         set yd [expr {$y - $side * 0.05}]
         set ys $yd
     }
-    set xd [expr {$x - $ring_x - 0.6}]
-    set xs [expr {$x + $ring_x + 0.6}]
+    set xd [expr {$x - $m * ($ring_x + 0.6)}]
+    set xs [expr {$x + $m * ($ring_x + 0.6)}]
     for {set j 0} {$j <= $nf} {incr j} {
-        set cx [expr {$x + ($j - $nf / 2.0) * $p}]
+        set cx [expr {$x + $m * ($j - $nf / 2.0) * $p}]
         column_via $cx [expr {$j % 2 == 0 ? $yd : $ys}]
     }
-    set last_d [expr {$x + (2 * ($nf / 2) - $nf / 2.0) * $p}]
-    set first_s [expr {$x + (1 - $nf / 2.0) * $p}]
-    rect m2 [expr {$xd - 0.13}] [expr {$yd - $height / 2}] [expr {$last_d + 0.13}] [expr {$yd + $height / 2}]
-    rect m2 [expr {$first_s - 0.13}] [expr {$ys - $height / 2}] [expr {$xs + 0.13}] [expr {$ys + $height / 2}]
+    set last_d [expr {$x + $m * (2 * ($nf / 2) - $nf / 2.0) * $p}]
+    set first_s [expr {$x + $m * (1 - $nf / 2.0) * $p}]
+    rect m2 [expr {$xd - $m * 0.13}] [expr {$yd - $height / 2}] [expr {$last_d + $m * 0.13}] [expr {$yd + $height / 2}]
+    rect m2 [expr {$first_s - $m * 0.13}] [expr {$ys - $height / 2}] [expr {$xs + $m * 0.13}] [expr {$ys + $height / 2}]
     drop $nd $xd $yd 2
     drop $ns $xs $ys 2
 
     # bulk from the near corner of the guard ring
-    drop $nb [expr {$x - $ring_x}] [expr {$y + $side * $ring_y}]
+    drop $nb [expr {$x - $m * $ring_x}] [expr {$y + $side * $ring_y}]
 }
 
 # deep n-well around a box of isolated devices, its ring tied to VDD from the channel side
@@ -435,25 +440,27 @@ at [expr {$edge + $boot_width}] 0 [expr {$edge + $boot_width}] 0
 getcell bootswitch h child 0 0
 identify XBSN
 
-# bottom-plate switches in one p-well at VCMX
+# bottom-plate switches in one p-well at VCMX, the N side drawn as the mirror of the P side; the switch
+# across XP and XN is two mirrored halves
 set spacing 9.0
-foreach {name x nets} [list \
-        XMBP [expr {-$spacing}] {XP P1E VCMX VCMX} \
-        XMBX 0.0 {XP P1E XN VCMX} \
-        XMBN $spacing {VCMX P1E XN VCMX}] {
-    mos $name sky130_fd_pr__nfet_01v8_lvt 80 0.25 8 $x $nrow 1 $nets
+foreach {name x W nf nets mirror} [list \
+        XMBP [expr {-1.5 * $spacing}] 80 8 {XP P1E VCMX VCMX} 0 \
+        XMBXa [expr {-0.5 * $spacing}] 40 4 {XP P1E XN VCMX} 0 \
+        XMBXb [expr {0.5 * $spacing}] 40 4 {XN P1E XP VCMX} 1 \
+        XMBN [expr {1.5 * $spacing}] 80 8 {XN P1E VCMX VCMX} 1] {
+    mos $name sky130_fd_pr__nfet_01v8_lvt $W 0.25 $nf $x $nrow 1 $nets $mirror
 }
 lassign [ring [device sky130_fd_pr__nfet_01v8_lvt 80 0.25 8 1]] half height
 set depth [expr {2 * $height}]
-deep_well [expr {-$spacing - $half - $margin}] [expr {$nrow - $depth - $margin}] \
-    [expr {$spacing + $half + $margin}] [expr {$nrow + $margin}] 1
+deep_well [expr {-1.5 * $spacing - $half - $margin}] [expr {$nrow - $depth - $margin}] \
+    [expr {1.5 * $spacing + $half + $margin}] [expr {$nrow + $margin}] 1
 
-# flip switches
+# flip switches, the N side mirrored
 set flip 22.0
 mos XMFPN sky130_fd_pr__nfet_01v8_lvt 48 0.5 4 [expr {-$flip}] $nrow 1 {TPP P2 OUTP VSS}
-mos XMFNN sky130_fd_pr__nfet_01v8_lvt 48 0.5 4 $flip $nrow 1 {OUTN P2 TPN VSS}
+mos XMFNN sky130_fd_pr__nfet_01v8_lvt 48 0.5 4 $flip $nrow 1 {TPN P2 OUTN VSS} 1
 mos XMFPP sky130_fd_pr__pfet_01v8_lvt 112 0.35 8 [expr {-$flip - 8.0}] $prow -1 {TPP P2B OUTP VDD}
-mos XMFNP sky130_fd_pr__pfet_01v8_lvt 112 0.35 8 [expr {$flip + 8.0}] $prow -1 {OUTN P2B TPN VDD}
+mos XMFNP sky130_fd_pr__pfet_01v8_lvt 112 0.35 8 [expr {$flip + 8.0}] $prow -1 {TPN P2B OUTN VDD} 1
 
 # kick capacitors, P1EB on capm
 set kick_x 14.0
@@ -542,7 +549,7 @@ foreach side {P N} xbar [list $bar_xp $bar_xn] tbar [list $bar_tpp $bar_tpn] shi
 
 # bars to the channel: XP, XN from the centre lanes, TPP, TPN from the outer ones
 set xp_x [lindex $lanes_sorted(P) [expr {[llength $lanes_sorted(P)] / 2}]]
-set xn_x [lindex $lanes_sorted(N) [expr {[llength $lanes_sorted(N)] / 2 - 1}]]
+set xn_x [lindex $lanes_sorted(N) [expr {[llength $lanes_sorted(N)] / 2}]]
 riser XP $xp_x $bar_xp $lane
 riser XN $xn_x $bar_xn $lane
 riser TPP [lindex $lanes_sorted(P) 0] $bar_tpp $lane
