@@ -371,3 +371,28 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   CLK high at t = 0 the operating point leaves the run latch clear, so the first P1 follows the first
   falling CLK edge and every sample comes one period later. Fix: the record benches (held_record.spi,
   model_steps.sp) run one period longer.
+
+## VCMX and the sampler's wiring
+
+- **A five-transistor follower on VCMX made the ripple at the sampling instants worse** (13.3 mV at
+  ss_hot against 8.8 mV from the bare divider; scratch copy of sfdr_20m, extracted sampler). Cause: in
+  track the bottom plates hang Cs on VCMX, so the follower's 1/gm of about 1 kohm meets 12 pF, and the
+  kick at each track start had not settled when P1E fell. Fix: a flipped follower, whose output
+  resistance is 1/gm divided by its inner loop gain.
+- **The flipped follower rang at 80 to 90 MHz** (output impedance peaking at 740 to 890 ohm in a bias-only
+  AC deck at ss_hot). Cause: the loop's crossover, set by the 5.4 pF decoupling, lay above the pole of
+  its inner node. Fix: a series 19.5 kohm and 0.8 pF from the inner node to VSS, which lowers that
+  node's resistance above about 10 MHz.
+- **A trim of the follower's level that was fast enough for power-up followed the record's envelope**
+  (3.7 mV peak to peak at tt, sfdr_20m). Cause: the trim holds the average of VCMX, and the kick at each
+  track start changes its area with the square of the sample, so the level at the sampling instant moves
+  by the area over the period. Open: it no longer limits the SFDR (70.63 dB at ss_hot against 70.8 dB
+  with an ideal VCMX); the attempts are in "Attempts on missed rows", section "VCMX ripple at the
+  sampling instants".
+- **The drawn sampler added about 1.2 mV of systematic offset** (the offset row's mean, 1.47 mV on the
+  extraction against 0.27 mV on the schematic). Cause: the layout script draws every transistor with its
+  gate joint and bulk tap beside the drain, and XP was a drain where XN was a source (XP to P1E 6.30 fF
+  against XN 4.30, to VCMX 19.1 against 13.9), OUTN was a drain where OUTP was a source, and the XN riser
+  came down beside the P-side flip switch's P2 gate (P2 to XN 0.85 fF against 0.15). Fix: the N side's
+  switches drawn as mirror images of the P side's, the switch across XP and XN as two mirrored halves,
+  and the XN riser from the lane that mirrors the XP riser's.
