@@ -11,7 +11,7 @@ clocks: the clock phases at the switches' gates, in the whole circuit
 .include ../blocks/boxhold.spice
 .param fs=20e6 speed=1
 .param tper={1/fs}
-.param vincm={4/9*vdd}
+.param vincm={3/7*vdd}
 .csparam vdd={vdd}
 .csparam tstop={6*tper}
 .csparam t4={4*tper}

@@ -1,7 +1,7 @@
 cm_step: closed-loop step response of both common-mode loops in hold
 * 1 Gohm holds the capacitor-only nodes for the operating point: milliseconds on these nodes
 .param speed=1
-.param vdrv={4/9*vdd}
+.param vdrv={3/7*vdd}
 .param tstep=5n
 .csparam tstep={tstep}
 .csparam tedge={tstep+10p}

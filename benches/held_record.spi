@@ -4,7 +4,7 @@
 .param cmoff=0
 .param tper={1/fs}
 .param fin={ftone*fs}
-.param vincm={4/9*vdd+cmoff}
+.param vincm={3/7*vdd+cmoff}
 .csparam vdd={vdd}
 .csparam ns={ns}
 .csparam nwarm={nwarm}

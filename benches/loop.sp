@@ -2,7 +2,7 @@ loop: stability of the OTA's differential and common-mode loops in the hold netw
 * margins are geometric, 180 deg less the phase at the 0 dB crossing folded into (-180, 180], so a loop
 * whose gain is negative at DC reads its true distance from -1; its DC gain and sign are printed beside it
 .param speed=1
-.param vdrv={4/9*vdd}
+.param vdrv={3/7*vdd}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0

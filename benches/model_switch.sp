@@ -1,13 +1,13 @@
 model_switch: the bootstrapped switch's on-resistance against its input, and the capacitance the input charges
 * models and cells come from tools/model_bench.tcl
-.param vfirst={4/9*vdd-0.4}
+.param vfirst={3/7*vdd-0.4}
 .param vstep=0.1
 .param vdrop=0.1
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
 Vcmx vcmx 0 {5/9*vdd}
-Vcm vcm 0 {4/9*vdd}
+Vcm vcm 0 {3/7*vdd}
 Vp1 p1 0 pulse(0 {vdd} 1n 0.2n 0.2n 23.8n 50n)
 Vp1b p1b 0 pulse({vdd} 0 1n 0.2n 0.2n 23.8n 50n)
 
@@ -41,9 +41,9 @@ Vo8 o8 0 {vfirst+8*vstep}
 x8 vdd vss i8 i8 xp8 xn8 o8 o8 vcmx p1 p1b vdd vss vdd vss sampler
 
 * charge: P1 clocked, P1E on, P2 off; INP steps by 0.1 V from 50 ohm in the second track phase
-Vqs qs 0 pwl(0 {4/9*vdd} 60n {4/9*vdd} 60.1n {4/9*vdd+0.1})
+Vqs qs 0 pwl(0 {3/7*vdd} 60n {3/7*vdd} 60.1n {3/7*vdd+0.1})
 Rqs qs qp 50
-Vqn qn 0 {4/9*vdd}
+Vqn qn 0 {3/7*vdd}
 Rqn qn qnn 50
 xq vdd vss qp qnn xpq xnq vcm vcm vcmx p1 p1b vdd vss vss vdd sampler
 

@@ -2,7 +2,7 @@ noise: differential output noise of the sample-and-hold, an estimate from .noise
 * the track term is the noise charge left on XP, XN over Cs, v(X)/beta - v(TP), which stays within kT/C
 * however wide the band; X and VCTL hold their level through bench-only 1e12 H paths
 .param speed=1
-.param vdrv={4/9*vdd}
+.param vdrv={3/7*vdd}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -2,7 +2,7 @@
 
 .param tper={1/fs}
 .param fin={ftone*fs}
-.param vincm={4/9*vdd}
+.param vincm={3/7*vdd}
 .csparam vsup={vdd}
 .csparam tper={tper}
 .csparam tramp={tramp}

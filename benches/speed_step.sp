@@ -5,7 +5,7 @@ speed_step: the whole circuit through SPEED changes at 5 MHz, then a CLK step fr
 .param tslow={1/fslow}
 .param tfast={1/ffast}
 .param fin={ftone*fslow}
-.param vincm={4/9*vdd}
+.param vincm={3/7*vdd}
 .param tfall={nwarm*tslow+tslow/2+tdel}
 .param trise={(nwarm+nseg)*tslow+tslow/2+tdel}
 .param tstep={(nwarm+2*nseg)*tslow}

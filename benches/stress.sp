@@ -12,7 +12,7 @@ stress: voltage across every terminal pair of every bootstrapped-switch device, 
 .param fs=20e6 speed=1 ftone={1/16} amp=0.35 nper=18
 .param tper={1/fs}
 .param fin={ftone*fs}
-.param vincm={4/9*vdd+0.05}
+.param vincm={3/7*vdd+0.05}
 .csparam tstop={nper*tper}
 .csparam tmax={tper/500}
 .csparam t_a={2*tper}

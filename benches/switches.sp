@@ -1,6 +1,6 @@
 switches: on-resistance of each sampler switch over its range, the sampler alone
 * The sampler cell with clocks from sources (0.2 ns edges) and no other block. Eight copies, one per input
-* level V from VCM - 0.35 V to VCM + 0.35 V in 0.1 V steps (VCM = 4/9 vdd): P1 clocked (the bootswitches
+* level V from VCM - 0.35 V to VCM + 0.35 V in 0.1 V steps (VCM = 3/7 vdd): P1 clocked (the bootswitches
 * track, as in use) and P2 held on, so a current runs from a source at V + 10 mV on INP and INN through
 * each bootswitch to the top plate (TPP, TPN) and through each flip switch to a source at V on OUTP and
 * OUTN. Read at the end of the second track phase:
@@ -12,7 +12,7 @@ switches: on-resistance of each sampler switch over its range, the sampler alone
 * XP-XN switch in parallel with the two to VCMX. ron_bp_ohm is the larger of R(XP-VCMX) and R(XP-XN).
 * Run with: signoff sim signoff/boxhold.toml switches --corner ss_cold
 .param vcmx={5/9*vdd}
-.param vlo={4/9*vdd-0.35}
+.param vlo={3/7*vdd-0.35}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -21,7 +21,7 @@ Vp1 p1 0 pulse(0 {vdd} 1n 0.2n 0.2n 23.8n 50n)
 Vp1b p1b 0 pulse({vdd} 0 1n 0.2n 0.2n 23.8n 50n)
 
 * Bottom-plate switches: clocks P1 P1B P1E P1EB P2 P2B = 0 1 1 0 0 1, bootswitches and flip switches off.
-Vcma cma 0 {4/9*vdd}
+Vcma cma 0 {3/7*vdd}
 xbpa vdd vss cma cma xpa xna cma cma vcmx vss vdd vdd vss vss vdd sampler
 Ia1 0 xpa 100u
 Ia2 0 xna 100u

@@ -37,16 +37,15 @@ XMSW2 IB  SPB DO2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=
 XMSW3 IB  SPB DO3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSW4 IB  SPB DO4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* vcm divider, 4/9 vdd
-XRD1  VSS D1   VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD2  D1  D2   VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD3  D2  D3   VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD4  D3  VCM  VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD5  VCM D5   VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD6  D5  D6   VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD7  D6  D7   VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD8  D7  D8   VSS sky130_fd_pr__res_high_po w=1 l=14.5
-XRD9  D8  VDD  VSS sky130_fd_pr__res_high_po w=1 l=14.5
+* vcm divider, 3/7 vdd
+* 3/7 rather than 4/9 shares the stage-2 headroom at full swing between the drivers and the loads at 1.7 V
+XRD1  VSS  D1   VSS sky130_fd_pr__res_high_po w=1 l=18.64
+XRD2  D1   D2   VSS sky130_fd_pr__res_high_po w=1 l=18.64
+XRD3  D2   VCM  VSS sky130_fd_pr__res_high_po w=1 l=18.64
+XRD4  VCM  D4   VSS sky130_fd_pr__res_high_po w=1 l=18.64
+XRD5  D4   D5   VSS sky130_fd_pr__res_high_po w=1 l=18.64
+XRD6  D5   D6   VSS sky130_fd_pr__res_high_po w=1 l=18.64
+XRD7  D6   VDD  VSS sky130_fd_pr__res_high_po w=1 l=18.64
 XCM1  VCM  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM2  VCM  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -6,42 +6,42 @@ XMB1 VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.
 XMBP0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * replica of the stage-1 common mode
-* 0.3 of a driver finger at the finger current: its larger Vsg keeps the stage-2 tail saturated, and no
-* less width keeps the stage-1 cascode saturated with low resistors at ss 100 C
+* 0.36 of a driver finger at the finger current: its larger Vsg keeps the stage-2 tail saturated, and this
+* width sets O1 high enough for the drivers to keep 0.1 V above Vdsat at full swing at ss 100 C, 1.7 V
 XMB3 VR1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XMR1 VR1 VR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR1 VR1 VR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XDR1 VDD VR1 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * stage-2 tail gate from a tail finger under a driver finger, so that the finger sees the tail's drain voltage
 XMB4 VTB2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XMBT2 ST2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBT2 ST2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=161.16 ps=161.16
 XMBD2 VTB2 VR1 ST2 ST2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XDT2 VDD VTB2 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * replica of the load gate, one finger each of the tail, a driver and a load
 * a plain diode at Vds = Vgs left the output common mode 30 mV off at L = 0.5
-XMRT2 SR2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMRT2 SR2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=2 ad=23.2 as=23.2 pd=161.16 ps=161.16
 XMRD2 VCB2 VR1 SR2 SR2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMRL2 VCB2 VCB2 SL2 VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMRL2 VCB2 VCB2 SL2 VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.25 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * eighteen load resistors in series, so that their heads scale with the bodies
-XRR1 SL2 SL2R1 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR2 SL2R1 SL2R2 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR3 SL2R2 SL2R3 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR4 SL2R3 SL2R4 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR5 SL2R4 SL2R5 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR6 SL2R5 SL2R6 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR7 SL2R6 SL2R7 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR8 SL2R7 SL2R8 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR9 SL2R8 SL2R9 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR10 SL2R9 SL2R10 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR11 SL2R10 SL2R11 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR12 SL2R11 SL2R12 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR13 SL2R12 SL2R13 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR14 SL2R13 SL2R14 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR15 SL2R14 SL2R15 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR16 SL2R15 SL2R16 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR17 SL2R16 SL2R17 VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRR18 SL2R17 VSS VSS sky130_fd_pr__res_high_po w=5 l=2.1
+XRR1 SL2 SL2R1 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR2 SL2R1 SL2R2 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR3 SL2R2 SL2R3 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR4 SL2R3 SL2R4 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR5 SL2R4 SL2R5 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR6 SL2R5 SL2R6 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR7 SL2R6 SL2R7 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR8 SL2R7 SL2R8 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR9 SL2R8 SL2R9 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR10 SL2R9 SL2R10 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR11 SL2R10 SL2R11 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR12 SL2R11 SL2R12 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR13 SL2R12 SL2R13 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR14 SL2R13 SL2R14 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR15 SL2R14 SL2R15 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR16 SL2R15 SL2R16 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR17 SL2R16 SL2R17 VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRR18 SL2R17 VSS VSS sky130_fd_pr__res_high_po w=5 l=1.9
 XDL2 VCB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * replica of the stage-1 tail gate, one finger of the cascoded tail
@@ -80,19 +80,23 @@ XM7B O1P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=2 nf=14 ad=20.88 as=20.88 p
 
 * stage 2
 * a differential pair with a fixed tail, so the stage-1 common mode cannot move the outputs; the output loop drives the loads
-XMT2 S2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1440 l=1 nf=36 ad=220.4 as=220.4 pd=1531.02 ps=1531.02
+* tail at 2880/1 for a low Vdsat, which leaves room to raise O1 for the drivers' headroom
+XMT2 S2 VTB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2880 l=1 nf=72 ad=429.2 as=429.2 pd=2981.46 ps=2981.46
 XM9P OUTP O1P S2 S2 sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=36 ad=55.1 as=55.1 pd=391.02 ps=391.02
 XM9N OUTN O1N S2 S2 sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=36 ad=55.1 as=55.1 pd=391.02 ps=391.02
-* loads degenerated by about 0.09 V for noise; 0.15 V took the low side near triode at full swing and moved the held CM
-XM11P OUTP VCTL2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=135 l=0.5 nf=18 ad=21.75 as=21.75 pd=155.8 ps=155.8
-XM11N OUTN VCTL2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=135 l=0.5 nf=18 ad=21.75 as=21.75 pd=155.8 ps=155.8
-XRSP SP VSS VSS sky130_fd_pr__res_high_po w=5 l=2.1
-XRSN SN VSS VSS sky130_fd_pr__res_high_po w=5 l=2.1
+* loads degenerated for noise by 0.16 V at tt, up to 0.21 V at 100 C, where IB R peaks; short and wide, so that
+* their own Vdsat leaves the low side 0.1 V of margin at full swing without more gate area, which slowed the held CM
+XM11P OUTP VCTL2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=234 l=0.25 nf=18 ad=37.7 as=37.7 pd=265.8 ps=265.8
+XM11N OUTN VCTL2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=234 l=0.25 nf=18 ad=37.7 as=37.7 pd=265.8 ps=265.8
+XRSP SP VSS VSS sky130_fd_pr__res_high_po w=5 l=1.9
+XRSN SN VSS VSS sky130_fd_pr__res_high_po w=5 l=1.9
 
 * compensation
 * nulling resistor: the poly part sets it at 5 MS/s, the triode part lowers it at 20 MS/s
-XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=2.85 l=5
-XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=2.85 l=5
+* 4 um of poly: the raised O1 weakens the triode part, and at ff 100 C, where the poly part dominates, 5 um
+* widened the loop and its noise
+XRZP O1P ZP VSS sky130_fd_pr__res_high_po w=2.85 l=4
+XRZN O1N ZN VSS sky130_fd_pr__res_high_po w=2.85 l=4
 * 12 um: with O1 raised for headroom, 11 um lost gate drive and the noise at ff 100 C rose
 XMZP O1P VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMZN O1N VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16

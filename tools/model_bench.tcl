@@ -105,7 +105,7 @@ proc model::staircase {fs nwarm levels} {
             lappend points [format %.6g $t] [lindex $points end] [format %.6g [expr {$t + 1e-9}]] [format %.6g [expr {$sign * $level / 2}]]
         }
         set pairs {}
-        foreach {t v} $points {lappend pairs "$t {4/9*vdd+$v}"}
+        foreach {t v} $points {lappend pairs "$t {3/7*vdd+$v}"}
         lappend lines "Vin$side in${side}s 0 pwl([join $pairs { }])"
     }
     return $lines
