@@ -38,12 +38,20 @@ Vt2 c2o c2c dc 0 ac 0
 It2 0 c2c dc 0 ac 0
 
 * Bench-only DC paths.
-Lxp fp vcmx 1e12
-Lxn fn vcmx 1e12
+Lxp fp fxp 1e12
+Lxn fn fxn 1e12
 E2 e2 0 vol='v(vcb2) + (v(outp) + v(outn)) / 2 - v(vcm)'
 L2 c2c e2 1e12
 E1 e1 0 vol='v(vcb1) + (v(o1p) + v(o1n)) / 2 - v(vr1)'
 L1 c1c e1 1e12
+
+* full-scale operating point: with Vfen at 1 a DC servo on X holds OUTP - OUTN at Vfs, about the CM that the
+* output loop sets; Vfen stays at 0 for the loop gains, so they keep the plain operating point
+* the servo's drive is bounded to 20 mV a side, or the operating point search can run away
+Vfen fen 0 dc 0
+Vfs fs 0 dc 0
+Efxp fxp vcmx vol='0.02 * tanh(1000 * v(fen) * (v(outp) - v(outn) - v(fs)))'
+Efxn fxn vcmx vol='-0.02 * tanh(1000 * v(fen) * (v(outp) - v(outn) - v(fs)))'
 
 .control
 op
@@ -147,5 +155,61 @@ let ugf_mhz = {$plot_diff}.ugf_mhz
 let gm_diff_db = {$plot_diff}.gm_diff_db
 let pm_cm_deg = (pm_cm1_deg + pm_cm2_deg - abs(pm_cm1_deg - pm_cm2_deg)) / 2
 print pm_diff_deg ugf_mhz gm_diff_db pm_cm1_deg pm_cm2_deg pm_cm_deg t0_cm1_sign
+
+* saturation margins at 0.35 V peak a side, both signs
+set stage2 = ( xm9p.msky130_fd_pr__pfet_01v8_lvt xm9n.msky130_fd_pr__pfet_01v8_lvt xm11p.msky130_fd_pr__nfet_01v8_lvt xm11n.msky130_fd_pr__nfet_01v8_lvt )
+set tail2 = ( xmt2.msky130_fd_pr__pfet_01v8_lvt )
+set stage1 = ( xm1a.msky130_fd_pr__nfet_01v8_lvt xm1b.msky130_fd_pr__nfet_01v8_lvt xm3a.msky130_fd_pr__nfet_01v8 xm3b.msky130_fd_pr__nfet_01v8 xm7a.msky130_fd_pr__pfet_01v8 xm7b.msky130_fd_pr__pfet_01v8 xmtc.msky130_fd_pr__nfet_01v8_lvt xmt.msky130_fd_pr__nfet_01v8 )
+set qvds = "[vds]"
+set qvdsat = "[vdsat]"
+alter @vfen[dc] = 1
+foreach side 0.7 -0.7
+  alter @vfs[dc] = $side
+  op
+  let err = abs(1000 * (v(outp) - v(outn) - $side))
+  let m2 = 1e6
+  let mt = 1e6
+  let m1 = 1e6
+  let n = 0
+  foreach dev $stage2 $tail2 $stage1
+    let n = n + 1
+    * a device that is not found keeps these values and stops the run
+    let vds = 1e9
+    let vdsat = 1e9
+    let vds = @m.xota.$dev$qvds
+    let vdsat = @m.xota.$dev$qvdsat
+    if (abs(vds) > 1e8) + (abs(vdsat) > 1e8) > 0
+      echo "loop: no vds or vdsat for $dev: no headroom figure"
+      quit 1
+    end
+    let margin = 1000 * (abs(vds) - abs(vdsat))
+    if (margin > -1e6) * (margin < 1e6) = 0
+      echo "loop: no operating point at $side V for $dev: no headroom figure"
+      quit 1
+    end
+    if n le 4
+      let m2 = (m2 + margin - abs(m2 - margin)) / 2
+    end
+    if n eq 5
+      let mt = margin
+    end
+    if n gt 5
+      let m1 = (m1 + margin - abs(m1 - margin)) / 2
+    end
+  end
+  if $side > 0
+    set plot_hi = $curplot
+  end
+end
+alter @vfen[dc] = 0
+let stage2_margin_mv = (m2 + {$plot_hi}.m2 - abs(m2 - {$plot_hi}.m2)) / 2
+let tail2_margin_mv = (mt + {$plot_hi}.mt - abs(mt - {$plot_hi}.mt)) / 2
+let stage1_margin_mv = (m1 + {$plot_hi}.m1 - abs(m1 - {$plot_hi}.m1)) / 2
+let fs_diff_err_mv = (err + {$plot_hi}.err + abs(err - {$plot_hi}.err)) / 2
+print stage2_margin_mv tail2_margin_mv stage1_margin_mv fs_diff_err_mv
+if (fs_diff_err_mv < 2) = 0
+  echo "loop: the full-scale operating point missed 0.35 V a side by more than 2 mV: no headroom figure"
+  quit 1
+end
 .endc
 .end
