@@ -45,7 +45,7 @@ mode with the Miller capacitors reset.
 | SPEED | input | 1 for 20 MS/s, 0 for 5 MS/s at a quarter of the bias current; from boxhold_ctl |
 | INP, INN | input | 1.4 Vpp differential on VCM (within 50 mV), from 50 ohm |
 | OUTP, OUTN | output | the held sample, valid at the end of hold, for 1 pF a side |
-| VCM | output | 4/9 VDD, the common-mode reference for the input driver (11.3 kohm, 3.6 pF on chip) |
+| VCM | output | 3/7 VDD, the common-mode reference for the input driver (11.2 kohm, 3.6 pF on chip) |
 
 The controller's pins are in the section on boxhold_ctl below.
 
@@ -316,6 +316,23 @@ to a nulling resistor (poly in parallel with a triode NMOS whose gate is at VDD)
 and each output carries 1.5 pF more MIM to lower the stage-2 and nulling-resistor noise. Low-Vt switches
 short OUTP to OUTN and O1P to O1N in P1.
 
+Stage 2 is sized for its headroom at the 0.35 V peak a side at 1.7 V. The driver keeps its Vds above
+Vdsat while O1 stays within about a PMOS threshold of the high output, so VR1 (from a 3.6/0.5 low-Vt
+diode at twice IB) sits high, and the tail (2880/1) runs at a low Vdsat to leave room for it. The loads
+(234/0.25) run near weak inversion, so their own Vdsat leaves room for the degeneration, whose drop
+follows IB R and is largest at 100 C. VCM at 3/7 VDD shares what is left between the high and the low
+side. The loop bench prints the smallest Vds - Vdsat of the drivers and loads (stage2_margin_mv), of the
+stage-2 tail (tail2_margin_mv) and of stage 1 (stage1_margin_mv) at an operating point whose outputs
+are held 0.35 V either side of their common mode. In mV, with SPEED high (SPEED low in parentheses):
+
+| corner | stage2_margin_mv | tail2_margin_mv | stage1_margin_mv |
+|---|---|---|---|
+| tt | 189 (323) | 113 (72) | 96 (139) |
+| ss_cold | 210 (308) | 79 (52) | 79 (136) |
+| ss_hot | 100 (259) | 127 (78) | 55 (106) |
+| ff_cold | 272 (385) | 98 (61) | 133 (168) |
+| ff_hot | 79 (331) | 149 (97) | 73 (131) |
+
 ### Common-mode feedback
 
 Two switched-capacitor loops close through one inversion each. The output loop senses OUTP and OUTN on
@@ -330,8 +347,8 @@ branch at tt with gm of the unit device equal to 1/RS, so IB follows 1/(mu RS^2)
 holds over the corners. A start-up device pours current into the core while its gate node is low and
 is off once the core runs, at a lasting cost of about 0.35 uA. Four PMOS output legs, unit copies of the
 core's mirror, source IB (20 uA with SPEED high, 5 uA with SPEED low) through series switches. The
-drains are switched, never the gates or the core, so a SPEED edge can't stop the core. VCM (4/9 VDD,
-11.3 kohm and 3.6 pF) and VCMX (5/9 VDD, 7.5 kohm and 5.4 pF) come from two separate poly strings, so the
+drains are switched, never the gates or the core, so a SPEED edge can't stop the core. VCM (3/7 VDD,
+11.2 kohm and 3.6 pF) and VCMX (5/9 VDD, 7.5 kohm and 5.4 pF) come from two separate poly strings, so the
 bottom-plate switches' kick on VCMX stays off the VCM pin. The bias draws about 0.13 mA at tt with
 SPEED high, most of it in the two strings.
 

@@ -318,3 +318,31 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   logic wakes at 0.6 to 0.7 V of the ramp at ss -40 C, the operating point with VDD at 0 leaves bot at
   0.36 V, and the clock generator's first track phase lasts 250 ns while VDD rises 0.2 V. Open (row
   power_up_fwd, signoff/pending).
+
+## Stage-2 headroom at 1.7 V
+
+Figures from `signoff sim` on the extracted sampler, the other blocks from their schematics.
+
+- **Driver 26 mV and load 56 mV above Vdsat at the 0.35 V peak a side** (ss_hot, loop bench's full-scale
+  operating point). Cause: O1 sat about a PMOS threshold below the high output, the loads' own Vdsat was
+  0.17 V, and the degeneration dropped 0.19 V where it was sized for 0.09 V. Fix: VR1 raised (XMR1 3.6 um),
+  tail 2880/1, loads 234/0.25 with their resistors 6 % lower, VCM at 3/7 VDD: 100 mV on both.
+- **A stage-2 tail at L = 0.5 drew 8 % more than its replica** at ff_hot, and gm_diff fell to 12.0 dB.
+  Cause: the replica finger sat 24 mV higher on its drain than the tail, and gm/gds was under 10. Fix: the
+  tail kept at L = 1 and made twice as wide, with its replica fingers.
+- **Raising O1 widened the loop at ff_hot**: ugf_hold 148 to 191 MHz and noise 153.5 uVrms. Cause: the
+  triode part of the nulling resistor lost gate drive. A wider triode device (16 um) brought ff_hot back
+  only to 161 MHz and took ugf_hold at ss_cold to 81.9 MHz, where the triode part dominates. Fix: 4 um of
+  poly in place of 5 um with the triode device at 12 um: 148.9 MHz at ff_hot, 83.4 MHz at ss_cold.
+- **Drivers at 720/0.5 raised the noise to 159.8 uVrms at ff_hot** and lowered the driver's margin
+  (75.7 mV at ss_hot). Cause: a wider loop at ff_hot, and Vsg - Vdsat falls towards weak inversion. Fix:
+  the drivers stay at 360/0.5.
+- **Loads at 360/0.35 moved the held CM to 15.3 mV at ss_cold** (track_hold, 9.8 mV before). Cause: nearly
+  twice the gate area on VCTL2 behind the 100 fF sense plates. Fix: 234/0.25, less gate area than before
+  (5.5 mV).
+- **The output CM settles in 55 ns instead of 29 ns at ss_cold** (cm_step, SPEED high). Cause: the higher
+  VR1, found by changing one part at a time; the output step now settles with the stage-1 loop. Open, met
+  against 100 ns.
+- **The loop bench's full-scale operating point failed to converge** at ss_cold with a linear servo of
+  gain 50, leaving every device quantity at nan. Fix: the servo's drive bounded to 20 mV a side by tanh,
+  and a margin that is not a number stops the run.
