@@ -195,3 +195,29 @@ point at VDD = 0 but lowers ct during the float (0.302 V at ss_cold in the scrat
 unmet at ss_cold with 0.356 V. The margin that remains lies outside the bootswitch: a clock generator
 that holds P1 low until its supply is valid, or a power-on signal that holds the bootswitch in hold until
 VDD passes about 1 V.
+
+## SFDR at ss_hot: headroom of stage 2
+
+sfdr_20m read 67.83 dB at ss_hot, the worst corner, where the release aims at 75 dB together with a
+quieter VCMX. Its HD3 was split at each read instant into the sampled charge (Vout - Vx/beta) and the
+hold's remainder (Vx/beta, beta 0.889 by fit), from a scratch copy of the deck that `signoff sim` wrote,
+saving Vx. Every figure is from `signoff sim` on the extracted sampler. The margin is stage2_margin_mv of
+the loop bench at ss_hot, SPEED high; noise is at ff_hot, SPEED high, 100 C; ugf_hold is at ss_cold.
+
+| attempt | change | sfdr_20m ss_hot | remainder HD3 | sampled HD3 | stage2 margin | noise ff_hot | ugf_hold ss_cold |
+|---|---|---|---|---|---|---|---|
+| 0 | main at 9bf3bd5 | 67.83 dB | 188 uV | 101 uV | 27 mV | 147.5 uV | 83.1 MHz |
+| 1 | tail 2880/1, XMR1 3.6 um, loads 360/0.35 on 6 % less resistance, nulling poly 4 um, VCM 3/7 VDD | 70.41 dB | 127 uV | 89 uV | 100 mV | 148.5 uV | 83.4 MHz |
+| 2 | attempt 1 with loads 234/0.25 (kept) | 70.24 dB | 137 uV | 85 uV | 100 mV | 147.7 uV | 83.4 MHz |
+| 3 | attempt 2 with XMR1 3.8 um and nulling poly 3.8 um (driver 112 mV) | 70.12 dB | | | 100 mV | 147.9 uV | 83.6 MHz |
+
+Attempt 1 moved the held output common mode to 15.3 mV at ss_cold (track_hold), and attempt 2 took the
+loads' gate area below its first size (5.4 mV). sfdr_20m at ss_cold read 71.77 dB in attempt 1 and 71.61 dB in attempt 2. In
+attempt 2 the static transfer, taken from the loop bench's operating points between -0.7 and 0.7 V,
+leaves 3.3 uV of HD3 in the remainder, so what remains at the read is the tail of the settling: the
+remainder's HD3 falls by about 1.5 times a nanosecond over the last 8 ns of the hold (1.4 times before
+the change). Attempt 3 raised the driver's margin alone and changed nothing, which confirms it. The aim
+is missed: with the sampled charge's HD3 removed by a quiet VCMX, attempt 2 would read about 74 dB. The
+margin left lies in a faster hold at ss_hot (one more nanosecond of settling at this rate gives about 77 dB
+without the sampled charge), and the bandwidth that it needs widens the loop at ff_hot, where the noise
+reads 147.7 uV against 150 uV.
