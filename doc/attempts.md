@@ -213,11 +213,12 @@ the loop bench at ss_hot, SPEED high; noise is at ff_hot, SPEED high, 100 C; ugf
 
 Attempt 1 moved the held output common mode to 15.3 mV at ss_cold (track_hold), and attempt 2 took the
 loads' gate area below its first size (5.4 mV). sfdr_20m at ss_cold read 71.77 dB in attempt 1 and 71.61
-dB in attempt 2. In attempt 2 the static transfer, taken from the loop bench's operating points between
--0.7 and 0.7 V, leaves 3.3 uV of HD3 in the remainder, so what remains at the read is the tail of the
-settling: the remainder's HD3 falls by about 1.5 times a nanosecond over the last 8 ns of the hold (1.4
-times before the change). Attempt 3 raised the driver's margin alone and changed nothing, which confirms
-it. The aim is missed: with the sampled charge's HD3 removed by a quiet VCMX, attempt 2 would read about
-74 dB. The margin left lies in a faster hold at ss_hot (one more nanosecond of settling at this rate
-gives about 77 dB without the sampled charge), and the bandwidth that it needs widens the loop at ff_hot,
-where the noise reads 147.7 uV against 150 uV.
+dB in attempt 2, against 72.02 dB before (the same deck with the bias and OTA of 9bf3bd5 and VCM at 4/9
+VDD). In attempt 2 the static transfer, taken from the loop bench's operating points between -0.7 and 0.7
+V, leaves 3.3 uV of HD3 in the remainder, so what remains at the read is the tail of the settling: the
+remainder's HD3 falls by about 1.5 times a nanosecond over the last 8 ns of the hold (1.4 times before
+the change). Attempt 3 raised the driver's margin alone and changed nothing, which confirms it. The aim
+is missed: with the sampled charge's HD3 removed by a quiet VCMX, attempt 2 would read about 74 dB. The
+margin left lies in a faster hold at ss_hot (one more nanosecond of settling at this rate gives about 77
+dB without the sampled charge), and the bandwidth that it needs widens the loop at ff_hot, where the
+noise reads 147.7 uV against 150 uV.
