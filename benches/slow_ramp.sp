@@ -8,7 +8,7 @@ slow_ramp: the power-on hold on a 100 us supply ramp, with the blocks that take 
 .param fs=20e6 speed=1 ftone={7/64} amp=0.35 tramp=100u
 .param tper={1/fs}
 .param fin={ftone*fs}
-.param vincm={4/9*vdd}
+.param vincm={3/7*vdd}
 .csparam vsup={vdd}
 .csparam tstop={tramp+2u}
 .csparam tmax={tper/50}

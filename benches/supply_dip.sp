@@ -8,7 +8,7 @@ supply_dip: the whole circuit through a 1 us supply dip to 1.5 V at 20 MS/s, wit
 .param fs=20e6 speed=1 ftone={7/64} amp=0.35 vdip=1.5 ns=40
 .param tper={1/fs}
 .param fin={ftone*fs}
-.param vincm={4/9*vdd}
+.param vincm={3/7*vdd}
 .param t_dip={10*tper}
 .csparam vsup={vdd}
 .csparam tper={tper}
