@@ -33,6 +33,8 @@ set rows {
     fwd_bias         "Junction forward bias"           "VDD 1.9 V, running"
     power_up_valid   "Samples to valid after reset"    "2 us supply ramp, 20 MS/s"
     power_up_fwd     "Junction forward bias, ramp"     "2 us supply ramp"
+    por_rise         "Power-on threshold, rising"      "slow supply ramp"
+    por_hyst         "Power-on hysteresis"             "slow supply ramp, up and down"
     speed_settle     "Samples to valid after SPEED"    "CLK 5 MHz, either edge"
     clock_step       "Samples lost at CLK 5 to 20 MHz" "SPEED high"
     nonoverlap_min   "Phase non-overlap, shorter way"  "P1 to P2 and back, 50 % crossings"

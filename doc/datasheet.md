@@ -367,9 +367,16 @@ holds over the corners. A start-up device pours current into the core while its 
 is off once the core runs, at a lasting cost of about 0.35 uA. Four PMOS output legs, unit copies of the
 core's mirror, source IB (20 uA with SPEED high, 5 uA with SPEED low) through series switches. The
 drains are switched, never the gates or the core, so a SPEED edge can't stop the core. VCM (3/7 VDD,
-11.2 kohm and 3.6 pF) and VCMX (5/9 VDD, 7.5 kohm and 5.4 pF) come from two separate poly strings, so the
-bottom-plate switches' kick on VCMX stays off the VCM pin. The bias draws about 0.13 mA at tt with
-SPEED high, most of it in the two strings.
+11.2 kohm and 3.6 pF) comes from its own poly string, so the bottom-plate switches' kick on VCMX stays
+off the VCM pin.
+
+VCMX (5/9 VDD) is driven by a flipped source follower. MF1, a low-Vt PMOS with its well on VCMX, carries
+a fixed current from IB into the inner node FX, and MF2 shunts VCMX to VSS from FX, so the output
+resistance is 1/gm divided by the inner loop's gain, 60 to 100 ohm below 1 MHz. A PMOS source from IB
+supplies VCMX, and every current of the follower scales with SPEED. A series 19.5 kohm and 0.8 pF on FX
+keep the loop stable against the 5.4 pF on VCMX. The follower's level is trimmed to a tap of a
+high-impedance poly string by a slow PMOS-input integrator, which sees VCMX through a 100 ns RC filter.
+The follower draws about 0.1 mA with SPEED high. The bias draws about 0.16 mA at tt with SPEED high.
 
 ### Clock generator
 
@@ -386,6 +393,35 @@ rises, and cleared at once by RUN low, gates both halves of the buffered clock, 
 low while RUN is low. The first phase after RUN rises is P2, and the first P1 is whole. A fall of RUN
 in the middle of P1 ends it through the normal sequence, P1E first.
 
+### Power-on detector
+
+por holds PON low from VDD = 0 until VDD passes its rising threshold, and drops it again below a
+falling threshold about 0.14 V lower. PONB is its complement, at VDD from the lowest supply at which a
+gate conducts, so the bootstrapped switches are held in hold before the detector itself works. Two
+copies of an HVT PMOS with their gates on VSS switch on as VDD rises. One runs alone, the other, of
+twice the width, behind a 2.9 Mohm poly resistor, and an NMOS mirror compares their currents. PON
+rises where they cross, near 50 nA. The resistor sets the overdrive at the crossing, which rises with
+temperature while Vt falls, so the threshold stays within about 0.09 V over the corners. A switched
+mirror leg adds the hysteresis while PON is high. MIM capacitors hold the internal nodes and PONB below
+about 0.6 V, where nothing conducts on a fast ramp.
+
+| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | current, PON high (uA) |
+|---|---|---|---|---|
+| tt | 1.390 | 1.249 | 142 | 0.280 |
+| ss_cold | 1.433 | 1.311 | 122 | 0.177 |
+| ss_hot | 1.345 | 1.203 | 142 | 0.220 |
+| ff_cold | 1.422 | 1.284 | 138 | 0.381 |
+| ff_hot | 1.363 | 1.189 | 174 | 0.477 |
+
+The figures come from the por bench on the schematic (`signoff sim signoff/boxhold.toml por` at each
+corner), with the thresholds read on a triangle of about 0.09 mV/us each way. The four crossings of
+the ranges give 1.356 to 1.468 V rising. Ten fixed-seed mismatch samples at tt in a scratch copy of the
+deck gave a rising-threshold sigma of 11 mV. A supply dip to 1.5 V does not trip the detector, so
+READY stays high through it; the macro's samples recover within two samples of the dip's end at tt
+(supply_dip bench, `make supply-dip`). A dip to 0.9 V for 1 us leaves PON high through the dip, because
+the detector's nodes hold their charge when nothing conducts, and gives a 1.3 us PON low pulse on
+recovery (scratch deck, tt).
+
 ## Controller
 
 boxhold_ctl (rtl/boxhold_ctl.sv) is synchronous logic placed beside the analog macro and clocked by
@@ -400,6 +436,7 @@ marks the held sample of that period as invalid.
 |---|---|---|
 | clk | input | CLK, the sample clock |
 | rst_n | input | reset, active low; asserted at once, released through two flip-flops on CLK. The system holds it low until VDD is within range |
+| pon | input | the macro's PON; low acts as rst_n low, so a supply that trips the detector clears READY at once and the count after reset starts from PON's rise |
 | speed_req | input | 1 for 20 MS/s, 0 for 5 MS/s; asynchronous, taken through two flip-flops on CLK |
 | speed | output | drives the macro's SPEED pin; 1 in and after reset |
 | ready | output | high when the sample held in the present CLK period is valid; low in reset |
@@ -421,7 +458,7 @@ takes place.
 
 ### Operation
 
-Reset is released through a synchroniser of two flip-flops, and READY rises at the 82nd rising edge of
+Reset (rst_n low or pon low) is released through a synchroniser of two flip-flops, and READY rises at the 82nd rising edge of
 CLK after release (RESET_SAMPLES + 2). A request reaches SPEED at the third rising edge after it
 changes. When SPEED changes at rising edge k, READY is low from edge k and rises at edge
 k + CHANGE_SAMPLES. A request that changes again while a count runs restarts the count from its own
