@@ -18,6 +18,7 @@ set rows {
     sfdr_5m          "SFDR, 5 MS/s"                    "1.4 Vpp at 31/64 fs, 64 samples, SPEED low"
     noise            "Output noise"                    "100 C, both speeds, .noise estimate"
     offset           "Offset (sigma)"                  "30 mismatch samples, tt"
+    offset_mean      "Offset (mean)"                   "30 mismatch samples, tt"
     idd_20m          "Supply current, 20 MS/s"         "tt, averaged over the SFDR record"
     idd_5m           "Supply current, 5 MS/s"          "tt, SPEED low"
     hold_cm          "Output CM error at end of hold"  "7/64 fs record, input CM VCM +-50 mV"

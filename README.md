@@ -3,21 +3,23 @@
 boxhold is a bootstrapped, fully differential flip-around sample-and-hold for the front of a 10-bit
 pipeline ADC in a radio receiver's baseband, on SKY130 at 1.8 V (1.7 to 1.9 V, -40 to 100 C). It samples
 1.4 Vpp differential at 20 MS/s for 60 dB SFDR near Nyquist, and at 5 MS/s with a quarter of the bias
-current when SPEED is low. Each output drives 1 pF, the first pipeline stage. The analog macro is
-hand-written SPICE on the PDK's devices, one block a file, with its sampling network drawn in Magic. A
-synchronous controller sequences SPEED and flags valid samples, and a real-number SystemVerilog model
-repeats the macro for long records. [The datasheet](doc/datasheet.md) is the reference for using it:
-pins, operating conditions, characteristics over the corners, timing, the controller's sequence and the
-model.
+current when SPEED is low. Each output drives 1 pF, the first pipeline stage. A power-on detector holds
+the clock phases and the bootstrapped switches until the supply is valid and flags it on PON. The analog
+macro is hand-written SPICE on the PDK's devices, one block a file, with its sampling network drawn in
+Magic. A synchronous controller sequences SPEED and flags valid samples, and a real-number
+SystemVerilog model repeats the macro for long records. [The datasheet](doc/datasheet.md) is the
+reference for using it: pins, operating conditions, characteristics over the corners, timing, the
+power-on sequence, the controller's sequence and the model.
 
 ```
                   +----------------------------- boxhold (analog macro) ------------------------------+
  INP, INN  ------>| bootswitches -> Cs, bottom-plate sampling (drawn) -> flip-around OTA with SC CMFB  |--> OUTP, OUTN (1 pF)
- CLK  --------+-->| clkgen: P1, P1E, P2              bias: beta multiplier, IB x1 or x1/4, VCM, VCMX  |--> VCM
-              |   +----------------------------------------------------------^------------------------+
-              |                                                              | SPEED
+ CLK  --------+-->| clkgen: P1, P1E, P2 while RUN     bias: beta multiplier, IB x1 or x1/4, VCM,      |--> VCM
+              |   | por: PON (RUN), PONB              VCMX from a trimmed flipped follower           |--> PON
+              |   +----------------------------------------------------------^-----------------------+
+              |                                                              | SPEED                  |
  speed_req ---+-->  boxhold_ctl (on CLK): synchroniser, SPEED at a sample edge, READY counts -----> READY
- rst_n ----------->
+ rst_n ----------->                        (PON low resets it like rst_n)  <--------------------------+
 ```
 
 ## Results

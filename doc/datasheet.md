@@ -12,7 +12,7 @@ repeats the macro's transfer for long records.
 
 ```
                  +--------------------- clkgen ---------------------+
- CLK ----------->| NAND non-overlap, delay chains, sized drivers     |--> P1 P1B P1E P1EB P2 P2B
+ CLK, RUN ------>| NAND non-overlap, delay chains, sized drivers     |--> P1 P1B P1E P1EB P2 P2B
                  +--------------------------------------------------+         |
                                                                               v
  INP -50R-->+------------- sampler (drawn) ------------------+  XP  +---------- ota -----------+
@@ -23,9 +23,11 @@ repeats the macro's transfer for long records.
                                                                     +--^--^------^--^---^--^-+
                                                      O1P O1N VCTL1 VCTL2 VCB1 VCB2 VR1  | IB
                           OUTP OUTN, VCM, P1/P2 --> cmfb (two SC loops) <---------+      |
- SPEED ---------------> bias: beta-multiplier + start-up, legs x1 or x1/4 ----------------+--> VCM (pin), VCMX
+ SPEED ---------------> bias: beta-multiplier + start-up, legs x1 or x1/4 ----------------+--> VCM (pin), VCMX (follower)
 
- speed_req, rst_n ---> boxhold_ctl (CLK domain) ---> SPEED, READY
+ VDD ---> por ---> PON (pin, RUN of clkgen), PONB (bootswitches)
+
+ speed_req, rst_n, PON ---> boxhold_ctl (CLK domain) ---> SPEED, READY
 ```
 
 In track (CLK high, phase P1) each bootstrapped switch joins its hold capacitor's top plate to the input
@@ -65,8 +67,13 @@ The controller's pins are in the section on boxhold_ctl below.
 | source resistance, each input | | 50 | | ohm |
 | load, each output | | 1 | | pF |
 
-Reset must be held until VDD is within range. The held output is valid from the count of samples after
-reset release and after every SPEED change that boxhold_ctl waits for. CLK must run at 5 MHz while SPEED
+At power-up the macro holds itself: PON stays low until VDD passes the detector's rising threshold
+(1.35 to 1.47 V over the corners), and while it is low the clock phases stay low and the bootstrapped
+switches are held in hold through PONB. The first phase after PON rises is P2, taken at a falling CLK
+edge, so the first track phase is whole. PON falls again below the falling threshold (1.19 to 1.31 V).
+PON goes to boxhold_ctl, where it acts as a reset. Reset must still be held until VDD is within range,
+because the detector releases below the minimum supply. The held output is valid from the count of
+samples after reset release and after every SPEED change that boxhold_ctl waits for. CLK must run at 5 MHz while SPEED
 changes. SPEED low with CLK above 5 MHz is the one unsafe state: the OTA then settles at a quarter of its
 bandwidth in a quarter of the time.
 
