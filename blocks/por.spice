@@ -55,8 +55,9 @@ XMN1 DETB  DET  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 
 XMP1 DETB  DET  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN2 PONB  DETB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 PONB  DETB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* low-Vt helper: keeps PONB at VDD on slow ramps at ss -40 C, where MP2 is still off
-XMP4 PONB  DETB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* low-Vt helper: keeps PONB at VDD on slow ramps at ss -40 C, where MP2 is still off, and within
+* about 40 mV of it from 0.6 V on the 2 us ramp, so that the bootswitches' gate discharge comes early
+XMP4 PONB  DETB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3 PON   PONB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3 PON   PONB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

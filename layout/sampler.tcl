@@ -384,7 +384,7 @@ lassign [row 2.0 $prow -1 {
     XMP19 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {x md VDD VDD}
     XMPX  sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {xb x VDD VDD}
     XMP12 sky130_fd_pr__pfet_01v8     2    0.15 1 {ng x VDD VDD}
-    XMP15 sky130_fd_pr__pfet_01v8_lvt 2    0.35 1 {md gd VDD VDD}
+    XMP15 sky130_fd_pr__pfet_01v8_lvt 10   0.35 2 {md gd VDD VDD}
 }] x
 set logic_end 0
 foreach net {nx xb gd2 n1 md x} {
