@@ -349,7 +349,7 @@ lassign [row [expr {$x + $gap}] $nrow 1 {
     XM10  sky130_fd_pr__nfet_01v8     1    0.15 1 {gd p1n gd2 VSS}
     XM11  sky130_fd_pr__nfet_01v8     4    0.15 1 {gd2 md bot VSS}
     XMD   sky130_fd_pr__nfet_01v8     12   0.15 2 {bot md VSS VSS}
-    XM16  sky130_fd_pr__nfet_01v8     0.42 0.5  1 {md gd n1 VSS}
+    XM16  sky130_fd_pr__nfet_01v8     3    0.5  1 {md gd n1 VSS}
 }] x
 lassign [row [expr {$x + $gap}] $nrow 1 {
     XM14  sky130_fd_pr__nfet_01v8     1    0.15 1 {n1 P1 VSS VSS}
