@@ -269,6 +269,52 @@ the probes read 0.387 V at ss_cold, because PONB stays below 0.12 V until VDD pa
 discharge comes too late, and 0.259 V at tt. The row stays open at ss_cold, 4 mV over the limit with an
 ideal detector.
 
+### The detector in the circuit (attempts 7 and 8)
+
+With the detector of c6d6bab (PONB at about 0.8 of VDD in the macro below 0.7 V at ss -40 C) the
+power_up deck reads 0.319 V at ss_cold, on the drain of MPRE over ct and on bot over OUT. The float
+puts bot 0.32 V above the top plate at 0.76 V of the ramp, and md rises about 20 ns before g falls, so
+the bot hold drags ct 0.31 V behind VDD before MPRE conducts. Attempt 7 was judged in a scratch copy of
+the deck that stops 10 samples after the ramp, with the extracted sampler of c6d6bab and its devices
+resized by hand. Figures are fwd_v in volts.
+
+| step | change | ss_cold | tt | ff_cold |
+|---|---|---|---|---|
+| 7a | circuit of c6d6bab | 0.319 | 0.291 | |
+| 7b | MP4 of the detector 2/0.35 (PONB within 40 mV of VDD from 0.6 V) | 0.390 | | |
+| 7c | 7b with MHG 4/0.15 | 0.395 | | |
+| 7d | 7c with MHB and MHM 24 um | 0.417 | | |
+| 7e | MP15 6 um, detector unchanged | 0.390 | | |
+| 7f | 7b with MP15 6 um | 0.320 | | |
+| 7g | 7f with MHG 0.42/1 | 0.307 | | |
+| 7h | 7b with MP15 10 um | **0.293** | 0.275 | 0.274 |
+| 7i | 7g with MP15 10 um | 0.326 | | |
+| 7j | 7h with MHB and MHM 18 um | 0.291 | | |
+
+A PONB that follows VDD (7b) brings the gate discharge forward to 0.64 V, but g now falls 30 ns
+before md rises. MPRE lifts ct by 0.17 V, CB lifts the unheld bot with it, and bot stands 0.39 V over
+OUT. md is slow because MP15 (2 um) charges the gates of MD and MHM, so a wider stack (7d) only adds
+load. With MP15 at 10 um (7h) md rises with g, the stack holds bot through the lift, and what remains
+is the float itself, bot 0.28 V over OUT near 0.5 V of the ramp, before any device conducts. Taking
+the gate discharge back to its old pace (7g, 7i) brings the drag of ct back. Without the detector's
+change the wider MP15 only puts md further ahead of g (7e).
+
+Attempt 8 is 7h committed with its layout (MP15 10/0.35 in two fingers). The switches bench on its
+extraction read 46.1 ohm and a spread of 44.7 % at ss_hot, because with gd at VDD less a threshold in
+track the wide low-Vt MP15 conducts against M16 (0.42/0.5) and md lifts, so M16 went to 3/0.5. The
+figures below are on the extraction of that circuit: ss_cold from `signoff sim` before the M16 change
+(the scratch deck with M16 at 3 um reads the same 0.293 V), tt and ff_cold from the scratch deck.
+
+| attempt | change | ss_cold | tt | ff_cold | stress at 1.9 V |
+|---|---|---|---|---|---|
+| 8 | MP15 10/0.35, M16 3/0.5, detector's MP4 2/0.35 | **0.293** | 0.274 | 0.273 | 1.951 V, fwd_bias 0.261 V |
+
+At ss_cold the float near 0.5 V of the ramp sets the figure (bot over OUT), 7 mV inside the row, and
+the power_up deck at 1.9 V (before the M16 change) reads 0.297 V with max_v at 1.953 V. That run finds
+only 18 of its 80 samples at ss_cold, so its rows get no figure (Power-on hold, in the failure record).
+The stress column is the stress bench at ff_cold and ss_cold. The switches bench reads ron_boot of
+15.8 to 32.9 ohm and a spread of 1.84 to 2.62 % over the five corners, and DRC and LVS pass.
+
 ## SFDR at ss_hot: headroom of stage 2
 
 sfdr_20m read 67.83 dB at ss_hot, the worst corner, where the release aims at 75 dB together with a

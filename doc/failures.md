@@ -371,6 +371,20 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   CLK high at t = 0 the operating point leaves the run latch clear, so the first P1 follows the first
   falling CLK edge and every sample comes one period later. Fix: the record benches (held_record.spi,
   model_steps.sp) run one period longer.
+- **A PONB that follows VDD raised the forward bias to 0.39 V at ss_cold** (scratch power_up deck,
+  detector's MP4 at 2/0.35). Cause: the gate falls about 30 ns before md rises, because MP15 (2 um)
+  charges the gates of MD and MHM slowly, so MPRE lifts ct and CB lifts bot with it before the bot hold
+  acts. A wider hold stack only adds load on md (0.417 V). Fix: MP15 at 10 um, so that md rises with
+  g (0.293 V on the extraction).
+- **ron_boot read 46.1 ohm with a spread of 44.7 % at ss_hot after MP15 went to 10 um** (switches
+  bench, extracted sampler). Cause: in track gd sits a threshold below VDD, and the wide low-Vt MP15
+  conducts against M16 (0.42/0.5), so md lifts and MD pulls on bot. Fix: M16 at 3/0.5 (32.9 ohm,
+  2.61 %).
+- **At ss_cold the power_up deck finds its first sample at 5.18 us, 3.2 us after the end of the ramp**
+  (`signoff sim` at c6d6bab, 18 of the 80 samples), so the three power_up rows get no figure there.
+  The probes still print 0.319 V (1.7 V) and 0.337 V (1.9 V). Cause not traced: the clock starts
+  about 3 us after the supply is up, although the detector's bench puts PON's rise at 1.35 to 1.47 V.
+  Open, with the detector and the clock generator.
 
 ## VCMX and the sampler's wiring
 
