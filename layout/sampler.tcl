@@ -349,7 +349,7 @@ lassign [row [expr {$x + $gap}] $nrow 1 {
     XM10  sky130_fd_pr__nfet_01v8     1    0.15 1 {gd p1n gd2 VSS}
     XM11  sky130_fd_pr__nfet_01v8     4    0.15 1 {gd2 md bot VSS}
     XMD   sky130_fd_pr__nfet_01v8     12   0.15 2 {bot md VSS VSS}
-    XM16  sky130_fd_pr__nfet_01v8     0.42 0.5  1 {md gd n1 VSS}
+    XM16  sky130_fd_pr__nfet_01v8     3    0.5  1 {md gd n1 VSS}
 }] x
 lassign [row [expr {$x + $gap}] $nrow 1 {
     XM14  sky130_fd_pr__nfet_01v8     1    0.15 1 {n1 P1 VSS VSS}
@@ -384,7 +384,7 @@ lassign [row 2.0 $prow -1 {
     XMP19 sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {x md VDD VDD}
     XMPX  sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {xb x VDD VDD}
     XMP12 sky130_fd_pr__pfet_01v8     2    0.15 1 {ng x VDD VDD}
-    XMP15 sky130_fd_pr__pfet_01v8_lvt 2    0.35 1 {md gd VDD VDD}
+    XMP15 sky130_fd_pr__pfet_01v8_lvt 10   0.35 2 {md gd VDD VDD}
 }] x
 set logic_end 0
 foreach net {nx xb gd2 n1 md x} {
