@@ -7,7 +7,8 @@
 .csparam tper={tper}
 .csparam tramp={tramp}
 .csparam ns={ns}
-.csparam tstop={tramp+(ns+0.6)*tper}
+.csparam twait={twait}
+.csparam tstop={tramp+twait+(ns+0.6)*tper}
 .csparam tmax={tper/500}
 .csparam t_a=0
 
@@ -28,14 +29,24 @@ Cloadn outn 0 1p
 .options method=gear reltol=1e-4
 
 .control
-save outp outn inps inns vcm xdut.p1e xdut.p2
+save outp outn inps inns vcm pon xdut.p1e xdut.p2
 .include stress_saves.spi
 tran 20p $&tstop 0 $&tmax
 
 let vh = vsup/2
 let vind = v(inps) - v(inns)
+
+* samples count from the later of the ramp's end and PON's rise, where the controller starts its count;
+* a PON that never rises leaves t_pon past the run, so no record is written
+let t_pon = 1
+meas tran t_pon when v(pon)=$&vh rise=1
+let pon_delay_us = (t_pon - tramp) * 1e6
+print pon_delay_us
 let t_from = tramp
-let t_before = tramp + tper
+if t_pon > t_from
+  let t_from = t_pon
+end
+let t_before = t_from + 2 * tper
 let count = ns
 set rec = held.txt
 .include held_window.spi
