@@ -196,35 +196,6 @@ unmet at ss_cold with 0.356 V. The margin that remains lies outside the bootswit
 that holds P1 low until its supply is valid, or a power-on signal that holds the bootswitch in hold until
 VDD passes about 1 V.
 
-## VCMX ripple at the sampling instants
-
-The plan asks for at most 1 mV peak to peak of VCMX at the sampling instants over the 64 held samples of
-the 31/64 fs record, at every corner, for at most 0.15 mA. sfdr_20m prints it as vcmx_ripple_mv, VCMX
-read 0.5 ns before each P1E fall (its 50 % point), as the bottom-plate switches open. The figures below
-come from `signoff sim signoff/boxhold.toml sfdr_20m` at the corner named, with the extracted sampler,
-except where a scratch run is named: a copy of that deck cut to 24 or 34 samples, read the same way.
-
-| attempt | VCMX source | ss_hot ripple | tt ripple | ss_hot sfdr_db | current over the divider |
-|---|---|---|---|---|---|
-| 0 | the divider with 5.4 pF (main at 9bf3bd5) | 8.8 mV (from its record) | | 67.83 | |
-| 1 | a five-transistor follower, tail 0.12 mA from IB, the same 5.4 pF | 13.3 mV at the P1E 50 % point, 10.2 mV 0.5 ns before (scratch) | | 69.13 | 0.12 mA |
-| 2 | a flipped follower (MF1, MF2, 20 uA and 80 uA from IB) with a lead network on its inner node and a slow PMOS-input trim of its level to the divider tap, 5.4 pF | 1.55 mV | 3.73 mV | 70.63 | 0.10 mA |
-| 3 | attempt 2 with 16.2 pF on VCMX | 3.81 mV (3.20 at ss_cold) | 0.34 mV (scratch, 30 samples) | 70.35 | 0.10 mA |
-
-An ideal 1 nF on VCMX gives 70.8 dB at ss_hot, so from attempt 2 on VCMX no longer limits the SFDR.
-What is left is a slow pattern that follows the envelope of the near-Nyquist record (a period of 32
-samples). At the start of each track the top plates swing by up to 1.4 V differentially, and the part of
-that charge that runs through the two bottom-plate switches to VCMX, rather than through the one across
-XP and XN, is split unevenly by their signal-dependent resistance. VCMX takes a kick of up to 40 mV that
-grows with the square of the sample. The trim integrator holds the average of VCMX at the tap, so a
-change in the kick's area moves the settled level at the sampling instant by about the area over the
-period, a few mV. Without the trim (its input capacitor made ideal and large, scratch, tt) the pattern
-stays at 3.36 mV, because the follower's own output resistance (60 to 100 ohm below 1 MHz, 300 ohm
-near 20 MHz) leaves the same order. A follower with a 230 kohm inner node and a replica for its level
-reached 40 ohm at 1 MHz but peaked at 1.27 kohm near 22 MHz in its small-signal test and was not taken
-further. Attempt 2 is kept. The charge itself is the remaining lever: a wider switch across XP and XN
-carries more of the differential charge, but it changes the drawn sampler.
-
 ### Power-on hold (attempts 4 to 6)
 
 The plan's answer to the three events moves the hold out of the bootswitch's own logic. The clock
@@ -315,6 +286,41 @@ only 18 of its 80 samples at ss_cold, so its rows get no figure (Power-on hold, 
 The stress column is the stress bench at ff_cold and ss_cold. The switches bench reads ron_boot of
 15.8 to 32.9 ohm and a spread of 1.84 to 2.62 % over the five corners, and DRC and LVS pass.
 
+The clock starts late because PON rises 3.09 us after the end of the 2 us ramp at ss_cold (1.76 us at
+1.9 V): the detector crosses near 50 nA, and its output node moves slowly. The controller counts from
+PON's rise, so the power_up deck now does too, and waits up to 4 us for it. On commit 33eab2a
+(`signoff sim signoff/boxhold.toml power_up --corner ss_cold`, extracted sampler) the three rows are met
+at ss_cold: power_up_fwd 0.293 V, power_up_valid 3 samples after PON's rise, power_up_stress 1.951 V.
+
+## VCMX ripple at the sampling instants
+
+The plan asks for at most 1 mV peak to peak of VCMX at the sampling instants over the 64 held samples of
+the 31/64 fs record, at every corner, for at most 0.15 mA. sfdr_20m prints it as vcmx_ripple_mv, VCMX
+read 0.5 ns before each P1E fall (its 50 % point), as the bottom-plate switches open. The figures below
+come from `signoff sim signoff/boxhold.toml sfdr_20m` at the corner named, with the extracted sampler,
+except where a scratch run is named: a copy of that deck cut to 24 or 34 samples, read the same way.
+
+| attempt | VCMX source | ss_hot ripple | tt ripple | ss_hot sfdr_db | current over the divider |
+|---|---|---|---|---|---|
+| 0 | the divider with 5.4 pF (main at 9bf3bd5) | 8.8 mV (from its record) | | 67.83 | |
+| 1 | a five-transistor follower, tail 0.12 mA from IB, the same 5.4 pF | 13.3 mV at the P1E 50 % point, 10.2 mV 0.5 ns before (scratch) | | 69.13 | 0.12 mA |
+| 2 | a flipped follower (MF1, MF2, 20 uA and 80 uA from IB) with a lead network on its inner node and a slow PMOS-input trim of its level to the divider tap, 5.4 pF | 1.55 mV | 3.73 mV | 70.63 | 0.10 mA |
+| 3 | attempt 2 with 16.2 pF on VCMX | 3.81 mV (3.20 at ss_cold) | 0.34 mV (scratch, 30 samples) | 70.35 | 0.10 mA |
+
+An ideal 1 nF on VCMX gives 70.8 dB at ss_hot, so from attempt 2 on VCMX no longer limits the SFDR.
+What is left is a slow pattern that follows the envelope of the near-Nyquist record (a period of 32
+samples). At the start of each track the top plates swing by up to 1.4 V differentially, and the part of
+that charge that runs through the two bottom-plate switches to VCMX, rather than through the one across
+XP and XN, is split unevenly by their signal-dependent resistance. VCMX takes a kick of up to 40 mV that
+grows with the square of the sample. The trim integrator holds the average of VCMX at the tap, so a
+change in the kick's area moves the settled level at the sampling instant by about the area over the
+period, a few mV. Without the trim (its input capacitor made ideal and large, scratch, tt) the pattern
+stays at 3.36 mV, because the follower's own output resistance (60 to 100 ohm below 1 MHz, 300 ohm
+near 20 MHz) leaves the same order. A follower with a 230 kohm inner node and a replica for its level
+reached 40 ohm at 1 MHz but peaked at 1.27 kohm near 22 MHz in its small-signal test and was not taken
+further. Attempt 2 is kept. The charge itself is the remaining lever: a wider switch across XP and XN
+carries more of the differential charge, but it changes the drawn sampler.
+
 ## SFDR at ss_hot: headroom of stage 2
 
 sfdr_20m read 67.83 dB at ss_hot, the worst corner, where the release aims at 75 dB together with a
@@ -341,3 +347,12 @@ is missed: with the sampled charge's HD3 removed by a quiet VCMX, attempt 2 woul
 margin left lies in a faster hold at ss_hot (one more nanosecond of settling at this rate gives about 77
 dB without the sampled charge), and the bandwidth that it needs widens the loop at ff_hot, where the
 noise reads 147.7 uV against 150 uV.
+
+### Both changes together
+
+The stage-2 change of attempt 2 above and the VCMX follower (attempt 2 of "VCMX ripple at the sampling
+instants") together read 72.79 dB at ss_hot, 78.04 dB at ss_cold, 90.47 dB at tt, 96.70 dB at ff_cold
+and 98.12 dB at ff_hot (sfdr_20m in `signoff run --release signoff/boxhold.toml` on commit fee3cb6,
+extracted sampler, a run stopped before its faults; the bootswitch's MP15 and M16 were widened after it).
+The 75 dB aim at the worst corner is missed by 2.2 dB after the three recorded attempts on the hold
+and the three on VCMX; the own row sfdr_20m_margin holds every corner at 70 dB or more.
