@@ -128,12 +128,12 @@ SIGNOFF OPEN means that everything that failed is listed, with its reason, in si
 |---|---|
 | `make check` | what CI runs: the sampler's layout and the stress probes, the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make test` | the tests of the measurement routines, the table generator, the model and the controller's scripts |
-| `make demo` | track_hold and sfdr_20m at tt |
+| `make demo` | track_hold and sfdr_20m at tt, side by side |
 | `make model` | the command bench "model" at tt: the model's parameters from block benches, then its 64- and 4096-sample records |
 | `make ctl-sim`, `make ctl-flow` | the controller's bench and reset test, and the stock OpenROAD flow on it with its timing |
 | `make layout`, `make layout-png` | the sampler's GDS in build/layout, and doc/layout.png from it |
 | `make probes` | the stress bench's probe and save lists, generated from the netlists |
-| `make crossings`, `make cm-sweep`, `make power-up-slow` | the recorded runs below |
+| `make crossings`, `make cm-sweep`, `make power-up-slow`, `make slow-ramp`, `make supply-dip` | the recorded runs below |
 | `make plots` | the datasheet's curves in doc/ (gnuplot), from the last whole sign-off run and `make cm-sweep` |
 | `make datasheet RUN=...` | the datasheet's characteristics and the results above, from the last whole `signoff run` |
 
@@ -141,12 +141,18 @@ One bench at one corner: `signoff sim signoff/boxhold.toml BENCH --corner CORNER
 
 ## Recorded runs
 
-Crossings (`make crossings` on commit e1a63bb, the circuit of run 8): each block's shortest bench at the
-corners that the ranges allow and the five leave out. ss_cold_hv is ss at -40 C and 1.9 V, ff_hot_lv is
-ff at 100 C and 1.7 V, ss_rc_low is ss at 100 C and 1.7 V with resistors and capacitors low, ff_rc_high
-is ff at -40 C and 1.9 V with them high. The noise row runs at 100 C and the stress row at 1.9 V wherever
-it runs. Every row is met. The sampler is simulated from its extraction, the other blocks from their
-schematics.
+These runs are make targets, outside CI, and each is recorded with the commit it ran on. A run on an
+older circuit says so.
+
+Crossings (`make crossings`, on commit e1a63bb, the circuit of run 8, before the power-on hold, the
+stage-2 change, the VCMX follower and VCM at 3/7 VDD; not rerun on the present circuit): each block's
+shortest bench at the corners that the ranges allow and the five leave out. ss_cold_hv is ss at -40 C
+and 1.9 V, ff_hot_lv is ff at 100 C and 1.7 V, ss_rc_low is ss at 100 C and 1.7 V with resistors and
+capacitors low, ff_rc_high is ff at -40 C and 1.9 V with them high. The noise row runs at 100 C and the
+stress row at 1.9 V wherever it runs. Every row was met. The sampler was simulated from its extraction,
+the other blocks from their schematics. The power-on detector's bench at the four crossings (schematic,
+its own branch before it joined the macro) gave rising thresholds of 1.356 to 1.468 V and hysteresis of
+120 to 176 mV, every por row met; its table is in the datasheet.
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
@@ -171,8 +177,9 @@ schematics.
 | ron_flip | at most 150 | 77.54 ohm | 70.69 ohm | 102 ohm | 48.28 ohm |
 | hold_error | at most 10 | 5.178 mV | 5.396 mV | 6.303 mV | 4.756 mV |
 | hold_cm | at most 20 | 10.98 mV | 11.44 mV | 14 mV | 13.73 mV |
-SFDR against the input common mode (`make cm-sweep`, sfdr_20m at tt on commit e1a63bb, sampler from its
-extraction):
+
+SFDR against the input common mode (`make cm-sweep`, sfdr_20m at tt on commit e1a63bb, the circuit of
+run 8; not rerun on the present circuit):
 
 | input common mode | sfdr_db |
 |---|---|
@@ -181,6 +188,18 @@ extraction):
 | VCM | 90.2 dB |
 | VCM + 25 mV | 89.7 dB |
 | VCM + 50 mV | 87.6 dB |
+
+The power-on hold on the 100 us ramp (`make slow-ramp`, the reduced deck of the detector, the clock
+generator, the bias and the sampler) was run at tt only, on commit 0c9b2e4 (the detector's first cut and
+the bootswitch before MP15 and M16 were widened): fwd_v 0.209 V (the precharge device MPRE) over the
+ramp and 2 us after it, in 28 minutes; its PON reading failed at the run's last point, a measure since
+moved 1 ns earlier. The other four corners were not run, and it was not rerun on the present circuit.
+
+A 1 us supply dip to 1.5 V at 20 MS/s (`make supply-dip`, whole circuit at tt, on commit 0c9b2e4): the
+detector does not trip (PON's lowest 0.83 of VDD), every sample is within the hold-error and output-CM
+bounds from the second sample after the dip, the largest stress is 1.85 V, and the largest junction
+forward bias 0.304 V, on MPRE's drain at VDD over its well at ct as VDD returns in 50 ns. It was not
+rerun on the present circuit.
 
 The whole circuit from a 100 us supply ramp at tt (`make power-up-slow`) was run once, on the circuit
 before the OTA redesign and the drawn sampler (first-cut OTA, Cs 3 pF, sampler schematic): first_valid 0

@@ -424,8 +424,8 @@ The figures come from the por bench on the schematic (`signoff sim signoff/boxho
 corner), with the thresholds read on a triangle of about 0.09 mV/us each way. The four crossings of
 the ranges give 1.356 to 1.468 V rising. Ten fixed-seed mismatch samples at tt in a scratch copy of the
 deck gave a rising-threshold sigma of 11 mV. A supply dip to 1.5 V does not trip the detector, so
-READY stays high through it; the macro's samples recover within two samples of the dip's end at tt
-(supply_dip bench, `make supply-dip`). A dip to 0.9 V for 1 us leaves PON high through the dip, because
+READY stays high through it; the macro's samples recovered within two samples of the dip's end at tt
+(supply_dip bench, `make supply-dip`, on commit 0c9b2e4 with the detector's first cut). A dip to 0.9 V for 1 us leaves PON high through the dip, because
 the detector's nodes hold their charge when nothing conducts, and gives a 1.3 us PON low pulse on
 recovery (scratch deck, tt).
 
@@ -723,14 +723,17 @@ SFDR at 20 MS/s against the input common mode over the driver's allowed +-50 mV 
 
 ## Open items
 
-- Junction forward bias during the supply ramp (row power_up_fwd, the plan's 0.3 V junction budget)
-  reads 0.356 V at ss -40 C and is met at the other four corners (see the bootstrapped switch's supply
-  ramp above). Three attempts are recorded. The remaining fix lies outside the bootstrapped switch, in
-  a clock generator that holds P1 low until its supply is valid or a power-on signal that keeps the
-  switch in hold. The row stays open in signoff/pending.
-- Output noise meets the specification's 150 uVrms at every corner, but not the plan's aim of 140 uVrms
+- VCMX at the sampling instants moves by 1.4 to 4.4 mV peak to peak over the 31/64 fs record at
+  20 MS/s (vcmx_ripple_mv of sfdr_20m), against the plan's 1 mV. It follows the record's envelope, from
+  the kick of the top plates' charge at each track start. Before the stage-2 change an ideal VCMX gave
+  70.8 dB at ss_hot against 70.35 to 70.63 dB with the follower, so it no longer limits the SFDR; the
+  attempts are recorded.
+- SFDR at 20 MS/s at the worst corner (ss_hot) is 72.8 dB, against the plan's aim of 75 dB after the
+  stage-2 headroom and the VCMX follower. What remains is the hold's settling tail at the read, and a
+  faster hold would widen the loop at ff_hot, where the noise is 147.7 uVrms against 150.
+- The detector releases PON up to about 3.1 us after a 2 us supply ramp ends (ss_cold), because it
+  crosses near 50 nA. A supply dip to 0.9 V for 1 us leaves PON high through the dip (scratch deck, tt).
+- Output noise meets the specification's 150 uVrms at every corner, but not the plan's aim of 145 uVrms
   (worst in the table above).
 - The model leaves out a dependence of the sampled charge on the input's slope. Its SFDR agrees with the
   transistors' within the 3 dB that the specification allows (model section above).
-- The whole circuit from a 100 us supply ramp was run once, on the first-cut circuit, and not again on
-  the present one. The power_up row covers a 2 us ramp at every corner.
