@@ -243,19 +243,28 @@ module ctl_bench;
         if (fast) period_ns = FAST_NS;
     endtask
 
-    // rst_n low, or PON low as the macro's detector drops it on a supply dip with rst_n high
-    task automatic reset_pulse(input bit detector, input real length_ns, input real offset_ns);
+    task automatic reset_pulse(input real length_ns, input real offset_ns);
         @(posedge clk);
         #(offset_ns);
-        if (detector) pon = 1'b0;
-        else rst_n = 1'b0;
+        rst_n = 1'b0;
         #0.01;
-        check(ready === 1'b0 && speed === 1'b1,
-              detector ? "PON low did not clear ready and set speed at once"
-                       : "reset did not clear ready and set speed at once");
+        check(ready === 1'b0 && speed === 1'b1, "reset did not clear ready and set speed at once");
         #(length_ns);
-        if (detector) pon = 1'b1;
-        else rst_n = 1'b1;
+        rst_n = 1'b1;
+        since_enable = -1;
+        first_valid = -1;
+        ready_at = -1;
+    endtask
+
+    // the macro's detector trips on a supply dip while rst_n stays high
+    task automatic por_trip(input real length_ns, input real offset_ns);
+        @(posedge clk);
+        #(offset_ns);
+        pon = 1'b0;
+        #0.01;
+        check(ready === 1'b0 && speed === 1'b1, "PON low did not clear ready and set speed at once");
+        #(length_ns);
+        pon = 1'b1;
         since_enable = -1;
         first_valid = -1;
         ready_at = -1;
@@ -323,7 +332,7 @@ module ctl_bench;
         // reset at 20 MS/s
         set_rate(1'b1, 0.0);
         samples(10);
-        reset_pulse(1'b0, 3 * FAST_NS, 7.0);
+        reset_pulse(3 * FAST_NS, 7.0);
         wait_ready(1'b1);
         samples(20);
         report_start("reset, 20 MHz");
@@ -331,7 +340,7 @@ module ctl_bench;
         // reset at 5 MS/s with 5 MS/s requested: SPEED falls during the count after reset
         set_rate(1'b0, 90.0);
         samples(5);
-        reset_pulse(1'b0, 2 * SLOW_NS, 140.0);
+        reset_pulse(2 * SLOW_NS, 140.0);
         wait_ready(1'b0);
         samples(10);
         report_start("reset, 5 MHz, SPEED low");
@@ -340,25 +349,25 @@ module ctl_bench;
         speed_req = 1'b1;
         wait_speed(1'b1);
         samples(3);
-        reset_pulse(1'b0, SLOW_NS / 2.0, 30.0);
+        reset_pulse(SLOW_NS / 2.0, 30.0);
         wait_ready(1'b1);
         period_ns = FAST_NS;
         samples(20);
 
         // a short reset in hold at 20 MS/s
-        reset_pulse(1'b0, 1.0, 30.0);
+        reset_pulse(1.0, 30.0);
         wait_ready(1'b1);
         samples(20);
         report_start("short reset, 20 MHz");
 
         // a 1 us supply dip that trips the detector at 20 MS/s, then one at 5 MS/s with SPEED low
-        reset_pulse(1'b1, 1000.0, 12.0);
+        por_trip(1000.0, 12.0);
         wait_ready(1'b1);
         samples(20);
         report_start("detector trip, 20 MHz");
         set_rate(1'b0, 45.0);
         samples(5);
-        reset_pulse(1'b1, 1000.0, 170.0);
+        por_trip(1000.0, 170.0);
         wait_ready(1'b0);
         samples(10);
         report_start("detector trip, 5 MHz, SPEED low");
