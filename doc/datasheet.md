@@ -304,20 +304,14 @@ for md. At about 0.63 V gd falls, g follows through M7, md rises and MPRE lifts 
 20 ns. CB pushes bot up with ct, towards the top plate, which still sits near 0.27 V, while MHB and MHM
 pull it down. That lift and the operating point with VDD at 0 set the remaining forward bias.
 
-With PON and PONB from bench sources switching at 1.25 V of the 2 us ramp (1.6 V gives the same
-figures, since every event lies below 0.8 V), the power_up bench on the extracted sampler reads:
-
-| corner | power_up_fwd | event |
-|---|---|---|
-| ss_cold | 0.304 V | bot over the top plate as MPRE lifts ct, at 0.64 V |
-| tt | 0.231 V | the same, at 0.53 V |
-| ss_hot | 0.205 V | the same, at 0.50 V |
-| ff_cold | 0.266 V | VDD over ct at the first hold starts, at the end of the ramp |
-| ff_hot | 0.250 V | the same as ff_cold |
-
-The operating point with VDD at 0 leaves bot 0.27 V above its deep n-well at ss_cold. The detector's
-first cut does not yet release PON within the bench's record after a 2 us ramp, and at ss -40 C its
-PONB follows VDD only above about 0.9 V.
+With the detector in the top and MP15 at 10 um, so that md rises together with the gate discharge, the
+power_up bench on the extracted sampler reads 0.293 V at ss_cold (`signoff sim` on commit 33eab2a), set
+by the float near 0.5 V of the ramp, where bot sits about 0.28 V over OUT before any device conducts.
+The detector releases PON 3.09 us after the end of the 2 us ramp there (1.76 us at 1.9 V), and the
+held samples are counted from PON's rise, as the controller counts them. With PON and PONB from bench
+sources at 1.25 V of the ramp and the 2 um MP15, the earlier circuit read 0.304 V at ss_cold, 0.231 V at
+tt, 0.205 V at ss_hot, 0.266 V at ff_cold and 0.250 V at ff_hot. The operating point with VDD at 0 leaves
+bot 0.27 V above its deep n-well at ss_cold.
 
 #### Probed nodes
 
@@ -418,10 +412,12 @@ about 0.6 V, where nothing conducts on a fast ramp.
 | ss_cold | 1.433 | 1.311 | 122 | 0.177 |
 | ss_hot | 1.345 | 1.203 | 142 | 0.220 |
 | ff_cold | 1.422 | 1.284 | 138 | 0.381 |
-| ff_hot | 1.363 | 1.189 | 174 | 0.477 |
+| ff_hot | 1.363 | 1.189 | 174 | 1.469 |
 
-The figures come from the por bench on the schematic (`signoff sim signoff/boxhold.toml por` at each
-corner), with the thresholds read on a triangle of about 0.09 mV/us each way. The four crossings of
+The figures come from the por bench on the schematic in run 12 (the README's results), with the
+thresholds read on a triangle of about 0.09 mV/us each way. The leakage of MP4, the low-Vt PONB
+pull-up widened to 2/0.35 so that the bootswitches' gate discharge comes early, sets the current at ff
+100 C. The four crossings of
 the ranges give 1.356 to 1.468 V rising. Ten fixed-seed mismatch samples at tt in a scratch copy of the
 deck gave a rising-threshold sigma of 11 mV. A supply dip to 1.5 V does not trip the detector, so
 READY stays high through it; the macro's samples recovered within two samples of the dip's end at tt
