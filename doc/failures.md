@@ -269,6 +269,14 @@ one block, whole-circuit runs were `signoff sim` of the named bench.
   holding paths (a time constant of milliseconds on these nodes), edge times computed before the run, the
   operating point checked, and the drift before the step printed.
 
+- **The model bench stopped on an unknown subcircuit por** (run 12). Cause: its command lists the cells
+  that signoff puts in its netlist, and the detector joined the top without joining that list. Fix: por
+  in the model bench's cell list (commit a1ecc37).
+- **power_up found no sample at any corner once the detector was in the top** (run 11). Cause: the
+  detector releases PON up to 3.1 us after the 2 us ramp ends, and the deck counted its record from the
+  ramp's end. Fix: the deck counts from the later of the two, as the controller does, and waits up to
+  4 us for PON, which lengthens each power_up run to about 20 minutes.
+
 ## Controller
 
 - **Icarus 13 stopped with "Unable to bind variable" on the model's PARAMS** when the bench passed it
