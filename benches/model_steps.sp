@@ -45,7 +45,10 @@ let k = 0
 while k < nlevel
   let kk = nwarm + k + 1
   meas tran t_c when v(clk)=$&vh fall=$&kk
-  meas tran t_s when v(xdut.p1e)=$&vh fall=$&kk
+  * the sampling instant of this level is the first P1E fall after its CLK edge, whether or not the run
+  * latch held the first period
+  let t_w = t_c - tper / 4
+  meas tran t_s when v(xdut.p1e)=$&vh fall=1 td=$&t_w
   meas tran t_p when v(xdut.p2)=$&vh rise=1 td=$&t_s
   meas tran t_f when v(xdut.p2)=$&vh fall=1 td=$&t_s
   let t_r = t_f - 1n
