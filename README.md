@@ -87,7 +87,8 @@ Run 12 is `.ci/run` on a fresh clone of commit 9b50210 in a new folder, with sha
 read-only, CI=true, an empty HOME and no standard input. Its tests passed (98 passed, 0 failed), and
 `signoff run signoff/boxhold.toml` was still running its power_up bench when this record was written,
 with speed_step, cm_step, the faults and the sampler's configuration still to come; it found the model
-bench broken (its cell list lacked the detector), mended in commit a1ecc37 after it. The figures below
+bench broken (its cell list lacked the detector), mended in commit a1ecc37 after it, and a model run of
+that commit then found the staircase deck one period off (mended in commit 4be7c2b). The figures below
 are from the benches that it had finished, over the five corners (tt at 1.8 V and 27 C; ss at 1.7 V,
 -40 C and 100 C with resistors and capacitors high; ff at 1.9 V, -40 C and 100 C with them low) and 30
 fixed-seed mismatch samples at tt. Every whole-circuit bench simulates the drawn sampler from its
