@@ -110,10 +110,10 @@ and its devices are silent in transient.
 | por_rise, por_hyst, por_idd | 1.25 to 1.6 V, at least 50 mV, at most 0.5 uA at tt | 1.345 to 1.433 V, 122 mV, 0.288 uA |
 | ctl_failures, ctl_checks, ctl slacks | 0, at least 100, at least 0 ns | 0, 7521, 37.2 and 0.161 ns, 0 route violations |
 
-power_up in run 12: power_up_fwd 0.293 V at ss_cold, 0.274 V at tt, 0.234 V at ss_hot (0.275 V at tt
-and 1.9 V); power_up_valid 3 samples after PON's rise at each of them; power_up_stress 1.949 V at tt and
-1.9 V. PON rises 3.09 us (ss_cold) and 2.46 us (ss_hot) after the end of the 2 us ramp. The ff corners
-and the other 1.9 V runs had not finished when this was written.
+power_up in run 12, every corner met: power_up_fwd 0.293 V at ss_cold (0.297 V there at 1.9 V), 0.274 V
+at tt, 0.234 V at ss_hot, 0.273 V at ff_cold and 0.245 V at ff_hot; power_up_valid 2 to 3 samples after
+PON's rise; power_up_stress at most 1.951 V at 1.9 V. PON rises 2.5 to 3.1 us after the end of the 2 us
+ramp at the ss corners.
 
 History of runs. Run 8 was `signoff run --release` on both configurations on commit e1a63bb: boxhold
 ended SIGNOFF FAIL on the one open row power_up_fwd (0.356 V at ss_cold), sampler SIGNOFF PASS. Runs 9
