@@ -1,10 +1,5 @@
 slow_ramp: the power-on hold on a 100 us supply ramp, with the blocks that take part in it
-* The detector, the clock generator, the bias and the sampler with both bootswitches, as the top wires
-* them, without the OTA and the CMFB: a 10 kohm poly resistor to VCM holds each output near the common
-* mode that the OTA would give it.
-* CLK and the 7/64 fs tone run at full level from t = 0, as from drivers powered before this supply.
-* Prints fwd_v and max_v over every bootswitch device and well from the start of the ramp to 2 us after
-* its end, from the same probes as the stress bench, and pon_v, PON 1 ns before the end over VDD.
+* a 10 kohm poly resistor to VCM on each output stands in for the OTA's common mode
 .param fs=20e6 speed=1 ftone={7/64} amp=0.35 tramp=100u
 .param tper={1/fs}
 .param fin={ftone*fs}

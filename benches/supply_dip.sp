@@ -1,9 +1,4 @@
 supply_dip: the whole circuit through a 1 us supply dip to 1.5 V at 20 MS/s, with the samples after it
-* VDD sits at {vdd}, falls to {vdip} in 50 ns after ten samples, stays there for 1 us and returns in
-* 50 ns. The record starts at the end of the dip. Prints pon_min, the lowest PON during the dip over
-* VDD (0 when the detector tripped), and through tools/settle.tcl dip_valid, the first held sample after
-* the dip from which every later one meets the hold-error and output-CM bounds, and the bootswitch
-* stress and forward bias over the whole run.
 .include ../blocks/boxhold.spice
 .param fs=20e6 speed=1 ftone={7/64} amp=0.35 vdip=1.5 ns=40
 .param tper={1/fs}
