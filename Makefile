@@ -1,12 +1,20 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out signoff/boxhold.toml,$(CONFIGS))
 SIGNOFF ?= signoff
 
 .PHONY: check test demo cases pending probes build crossings layout layout-png cm-sweep power-up-slow slow-ramp supply-dip ctl-sim ctl-flow plots datasheet model
 
+# the drawn blocks' configurations run beside the whole macro's on two cores each, their output after it
 check: build test
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  $(SIGNOFF) run -j 2 $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/boxhold.toml"; \
+	$(SIGNOFF) run signoff/boxhold.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending (open items, still run and printed above)"; cat signoff/pending; \
 	exit $$status

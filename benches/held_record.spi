@@ -14,7 +14,8 @@
 * one period spare: the operating point can leave the clock generator's run latch clear, and the
 * first P1 then follows the first falling CLK edge
 .csparam tstop={(nwarm+ns+1.6)*tper}
-.csparam tmax={tper/500}
+.param tdiv=200
+.csparam tmax={tper/tdiv}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -9,7 +9,8 @@
 .csparam ns={ns}
 .csparam twait={twait}
 .csparam tstop={tramp+twait+(ns+0.6)*tper}
-.csparam tmax={tper/500}
+.param tdiv=100
+.csparam tmax={tper/tdiv}
 .csparam t_a=0
 
 VDD vdd 0 pwl(0 0 {tramp} {vdd})

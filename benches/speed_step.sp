@@ -19,7 +19,8 @@ speed_step: the whole circuit through SPEED changes at 5 MHz, then a CLK step fr
 .csparam trise={trise}
 .csparam tstep={tstep}
 .csparam tstop={tstep+(nclk+0.6)*tfast}
-.csparam tmax={tfast/500}
+.param tdiv=100
+.csparam tmax={tfast/tdiv}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0

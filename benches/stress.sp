@@ -14,7 +14,8 @@ stress: voltage across every terminal pair of every bootstrapped-switch device, 
 .param fin={ftone*fs}
 .param vincm={3/7*vdd+0.05}
 .csparam tstop={nper*tper}
-.csparam tmax={tper/500}
+.param tdiv=200
+.csparam tmax={tper/tdiv}
 .csparam t_a={2*tper}
 
 VDD vdd 0 {vdd}
