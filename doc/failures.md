@@ -457,10 +457,11 @@ Times from `signoff sim -j 1` of one bench at one corner on this machine, the sa
   PON, 80 samples): 28 minutes a run, ten runs, queued behind every locked row's runs; in all about 760
   CPU-minutes. Fix: the step limit at 1/200 of a period in held_record.spi and stress.sp and 1/100 in
   power_up.spi and speed_step.sp (tdiv), each checked against 1/500 at its binding corner: sfdr_20m at
-  ss_hot 74.10 against 74.08 dB, sfdr_5m at ss_cold 87.4 against 87.5 dB (run 12), offset equal to 0.001 mV on two samples, stress max_v equal to 0.1 uV and
-  fwd_v within 0.11 mV at ff_cold 1.9 V, power_up fwd_v 0.29304 V against 0.29305 V at 1/200 and
-  first_valid 3 at ss_cold, speed_step's settle figures within 2 uV at tt. A limit of 1/100 on the SFDR
-  record gave 74.51 dB at ss_hot, 0.4 dB high, so the records keep 1/200. The fast corners' power_up
-  stress, already at 1.9 V, is read from their own runs (own row power_up_stress_ff): eight power_up runs
-  in place of ten. The power_up and speed_step rows lead the own rows, so their runs start right after
-  the locked rows' runs, and sampler.toml runs beside boxhold.toml on two cores.
+  ss_hot 74.10 against 74.08 dB, sfdr_5m at ss_cold 87.4 against 87.5 dB (run 12), offset equal to 0.001
+  mV on two samples, stress max_v equal to 0.1 uV and fwd_v within 0.11 mV at ff_cold 1.9 V, power_up at
+  ss_cold fwd_v 0.29304 V at 1/100, 0.29305 V at 1/200 and 0.293 V at 1/500 (run 12), first_valid 3 in
+  each, speed_step's settle figures within 2 uV at tt. A limit of 1/100 on the SFDR record gave 74.51 dB
+  at ss_hot, 0.4 dB high, so the records keep 1/200. The fast corners' power_up stress, already at 1.9 V,
+  is read from their own runs (own row power_up_stress_ff): eight power_up runs in place of ten. The
+  power_up and speed_step rows lead the own rows, so their runs start right after the locked rows' runs,
+  and sampler.toml runs beside boxhold.toml on two cores.
