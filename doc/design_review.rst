@@ -89,7 +89,7 @@ shows it answered. Figures for each row are in the README's results table.
      - The first cut already shorts O1P to O1N as well as OUTP to OUTN in P1, so Cc is reset and each hold
        slews half of full scale.
      - sfdr_20m and hold_cm_nyquist on the 31/64 fs full-scale record; the planted fault that drops the
-       O1P-O1N short
+       O1P-O1N short, caught by the row sfdr_20m_ss_cold (21.95 dB with it at ss_cold in run 13)
    * - C2
      - Nothing said when CLK changes rate around a SPEED change, so READY could mark samples of the
        quarter-current OTA at 20 MS/s as good.
@@ -156,9 +156,9 @@ shows it answered. Figures for each row are in the README's results table.
      - The detector por holds the clock phases low through RUN and, through PONB, discharges each
        bootswitch's gate and holds bot at VSS until VDD is valid; a PMOS from bot to VSS conducts with VDD
        at 0.
-     - power_up bench at every corner (rows power_up_fwd, power_up_valid, power_up_stress); por bench
-       (rows por_rise, por_hyst, por_start_2u, por_start_100u, por_idd); slow_ramp bench at the five
-       corners (``make slow-ramp``, recorded)
+     - power_up bench at every corner (rows power_up_fwd, power_up_valid, power_up_stress,
+       power_up_stress_ff); por bench (rows por_rise, por_hyst, por_start_2u, por_start_100u, por_idd);
+       slow_ramp bench (``make slow-ramp``, five corners), so far run at tt only, on an earlier circuit
    * - P2
      - A supply dip trips the detector with rst_n high: the OTA runs open, the first phase after PON's
        rise holds a stale sample, and READY stays high throughout.

@@ -126,13 +126,13 @@ generator, the bias and both dividers.
 
 ## Timing
 
-The clocks bench gives the phase figures over the five corners (run 8, whole circuit).
+The clocks bench gives the phase figures over the five corners (run 13, whole circuit).
 
 | parameter | value | notes |
 |---|---|---|
-| sampling instant | P1E falling | 0.50 ns after CLK falls at tt (the model bench's t_sample, run 8) |
+| sampling instant | P1E falling | 0.53 ns after CLK falls at tt (the model bench's t_sample, run 13) |
 | P1E lead on P1 | 0.81 ns min | P1 opens the bootstrapped switches after P1E, every corner |
-| P1 and P2 non-overlap | 0.46 to 0.83 ns | both ways, 50 % crossings, every corner |
+| P1 and P2 non-overlap | 0.46 to 0.82 ns | both ways, 50 % crossings, every corner |
 | clock phase edges | 0.25 ns max | 10 to 90 %, at the switches' gates |
 | output valid | 1 ns before CLK rises | every row reads the held sample there |
 
@@ -144,18 +144,18 @@ sample (track and the hold that follows) runs at one SPEED.
 The noise bench estimates the output noise from .noise at the DC switch states (ngspice has no periodic
 noise analysis). The track term is the noise charge left on the bottom plates when P1E opens, referred
 to the output over beta Cs. The hold term is the OTA's, the common-mode loops' and the flip switches'
-noise at the outputs. Both are summed. At tt, 100 C, SPEED high (run 8, sampler from its extraction) the
-output noise is 141.0 uVrms, of which 55.3 uV is the track term and 129.7 uV the hold term, with beta
-0.846. The worst corner is ff at 100 C with SPEED high, 147.5 uVrms, against the specification's 150.
+noise at the outputs. Both are summed. At tt, 100 C, SPEED high (run 13, sampler from its extraction) the
+output noise is 141.0 uVrms, of which 55.4 uV is the track term and 129.7 uV the hold term, with beta
+0.844. The worst corner is ff at 100 C with SPEED high, 147.7 uVrms, against the specification's 150.
 
 | device | block | uVrms at the output, each of a pair |
 |---|---|---|
-| XM1A, XM1B | OTA input pair | 54.0 |
-| XM9P, XM9N | OTA stage-2 drivers | 39.9 |
-| XRZP, XRZN | nulling resistor, poly part | 30.3 |
-| XMZP, XMZN | nulling resistor, triode part | 26.9 |
-| RDPB, RDNB | the bench's 50 ohm sources, in the track term | 21.9 |
-| two extracted sampler devices (x4, x43) | sampler, in the track term | 9.4 |
+| XM1A, XM1B | OTA input pair | 54.2 |
+| XM9P, XM9N | OTA stage-2 drivers | 39.6 |
+| XRZP, XRZN | nulling resistor, poly part | 33.0 |
+| XRSP, XRSN | stage-2 load degeneration | 25.9 |
+| RDPB, RDNB | the bench's 50 ohm sources, in the track term | 21.8 |
+| two extracted sampler devices (x73, x111) | sampler, in the track term | 9.7 |
 
 ## Blocks
 
@@ -417,7 +417,7 @@ about 0.6 V, where nothing conducts on a fast ramp.
 | ff_cold | 1.422 | 1.284 | 138 | 0.381 |
 | ff_hot | 1.363 | 1.189 | 174 | 1.469 |
 
-The figures come from the por bench on the schematic in run 12 (the README's results), with the
+The figures come from the por bench on the schematic in run 12, the same in run 13, with the
 thresholds read on a triangle of about 0.09 mV/us each way. The leakage of MP4, the low-Vt PONB
 pull-up widened to 2/0.35 so that the bootswitches' gate discharge comes early, sets the current at ff
 100 C. The four crossings of
@@ -451,12 +451,12 @@ marks the held sample of that period as invalid.
 
 Each count is the worst figure of a transistor bench over the five corners, plus margin. Both benches
 simulate the whole circuit with the drawn sampler from its extraction and the other blocks from their
-schematics (run 8).
+schematics (run 13).
 
 | parameter | value | taken from | worst (where) | row bound |
 |---|---|---|---|---|
-| RESET_SAMPLES | 80 | power_up first_valid, 2 us supply ramp, 20 MS/s | 58 (ss -40 C) | 70 |
-| CHANGE_SAMPLES | 10 | speed_step settle_samples, CLK at 5 MHz | 4 (ss and ff 100 C) | 7 |
+| RESET_SAMPLES | 80 | power_up first_valid, 2 us supply ramp, 20 MS/s, counted from the later of the ramp's end and PON's rise | 3 (every corner; 58 at ss -40 C in run 8, before the power-on hold, counted from the ramp's end) | 70 |
+| CHANGE_SAMPLES | 10 | speed_step settle_samples, CLK at 5 MHz | 4 (ss 100 C) | 7 |
 
 The count after reset was measured at 20 MS/s. At 5 MS/s the same count lasts four times as long, so it
 holds at either rate. The count after a change was measured at 5 MHz, the rate at which every change
@@ -515,14 +515,14 @@ The reset test (benches/ctl_reset.sv) starts with every input and register unkno
 CLK runs, and looks at the outputs in reset and for 100 rising edges after release. It prints
 `reset_unknown`, the number of outputs that were unknown at any look.
 
-Results of the ctl_sim command bench in run 8 (the model on the test input's parameters):
+Results of the ctl_sim command bench in run 13 (the model on the test input's parameters; the bench now also trips the detector at 20 and 5 MS/s):
 
 | figure | value |
 |---|---|
 | failures | 0 |
-| checks | 6490 |
+| checks | 7521 |
 | reset_unknown | 0 |
-| held samples, with READY high | 1629, 684 (from the bench's log) |
+| held samples, with READY high | 1894, 740 (from the bench's log) |
 | largest hold error with READY high | 0.90 mV (from the bench's log) |
 | first sample of the valid run after enable, 20 MS/s | 57 |
 | first sample with READY high after enable, 20 MS/s | 82 |
@@ -545,15 +545,15 @@ derate (0.95 early, 1.05 late). Every driven net must carry parasitics.
 | slow | ss, -40 C, 1.60 V (the nearest library below the 1.7 V supply, slower here than ss at 100 C) |
 | fast | ff, -40 C, 1.95 V |
 
-The die is 80 x 80 um. The routed design holds 13 flip-flops, 9 hold delay cells and 121 standard cells
-in all (taps included), 891 um2.
+The die is 80 x 80 um. The routed design holds 13 flip-flops, 13 timing-repair buffers and 119 standard
+cells in all (taps included, fill left out), 885 um2 (the flow's report in run 13).
 
-Results of the ctl_flow command bench in run 8:
+Results of the ctl_flow command bench in run 13:
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| setup slack | 37.22 ns | 39.01 ns | 37.22 ns (at least 0) |
-| hold slack | 0.838 ns | 0.179 ns | 0.179 ns (at least 0) |
+| setup slack | 37.19 ns | 39.00 ns | 37.19 ns (at least 0) |
+| hold slack | 0.827 ns | 0.161 ns | 0.161 ns (at least 0) |
 | detailed router violations | | | 0 (at most 0) |
 
 ### Commands
@@ -561,7 +561,7 @@ Results of the ctl_flow command bench in run 8:
 - `make ctl-sim`: the bench and the reset test in build/ctl_sim (needs model/boxhold_model.sv).
 - `make ctl-flow`: the flow and both timing runs in build/ctl_flow, about 2 minutes on 2 cores.
 - The planted fault tests/faults/ctl_ready_early.patch raises READY one sample early. signoff applies
-  it to a copy in every whole run, and ctl_failures catches it (run 8).
+  it to a copy in every whole run, and ctl_failures catches it (run 13).
 
 ## Model
 
@@ -619,23 +619,23 @@ exactly N rows `x y` with x rising. Tables are linear between rows and flat past
 short or garbled file, table or scalar stops the simulation with $fatal and a message that names it.
 The table settle and the scalar t_sample may be left out, and then read 0. Other names are read past.
 
-| name | unit | meaning | measured by | tt, run 8 |
+| name | unit | meaning | measured by | tt, run 13 |
 |---|---|---|---|---|
 | rs | ohm | source resistance of the driver | the benches' source resistor | 50 |
-| cs | F | capacitance that each input charges in track | model_switch: charge for a 0.1 V step | 3.696 pF |
-| beta | | feedback factor in hold | noise: Vx over the driven top plates at 1 MHz | 0.8485 |
-| vcm | V | held output common mode | model_steps: mean over the levels | 0.8020 |
-| ugf | Hz | OTA unity-gain frequency, SPEED high | loop: loop-gain crossover over beta | 134.8 MHz |
-| sr | V/s | slew rate of the differential output | model_steps: largest slope from 2 ns after P2 rises | 95.6 V/us |
-| noise_track | V rms | sampled noise at the output | noise: track term | 49.1 uV (27 C) |
-| noise_hold | V rms | hold noise at the output | noise: hold term | 110.2 uV (27 C) |
-| t_start | s | enable to the bias starting | model_bias: 63 % of the OTA current after a 2 us ramp, less tau_bias | 1.401 us |
-| tau_bias | s | bias settling after a SPEED change | model_bias: 63 % after each SPEED step, the slower | 34.1 ns |
-| t_sample (optional) | s | CLK falling to the sampling instant | model_steps: P1E's fall after CLK's, at 50 % | 0.503 ns |
-| ron (table) | V to ohm | bootstrapped switch on-resistance against its input | model_switch: nine levels, 0.1 V across the switch in series with the flip switch | 21.84 to 22.42 ohm |
-| pedestal (table) | V to V | sampled differential value less the input, at DC | model_steps: Vout - Vx / beta at the read, 17 levels | 1.40 to 1.51 mV |
-| transfer (table) | V to V | OTA static transfer, differential X to differential output | model_transfer: DC sweep of X, common-mode loops closed at DC | A0 82.1 dB |
-| settle (table, optional) | V to V | held output less the static solution, at the read | model_steps, against the transfer table | -0.28 to 0.28 mV |
+| cs | F | capacitance that each input charges in track | model_switch: charge for a 0.1 V step | 3.736 pF |
+| beta | | feedback factor in hold | noise: Vx over the driven top plates at 1 MHz | 0.8456 |
+| vcm | V | held output common mode | model_steps: mean over the levels | 0.7729 |
+| ugf | Hz | OTA unity-gain frequency, SPEED high | loop: loop-gain crossover over beta | 135.2 MHz |
+| sr | V/s | slew rate of the differential output | model_steps: largest slope from 2 ns after P2 rises | 99.2 V/us |
+| noise_track | V rms | sampled noise at the output | noise: track term | 49.3 uV (27 C) |
+| noise_hold | V rms | hold noise at the output | noise: hold term | 110.1 uV (27 C) |
+| t_start | s | enable to the bias starting | model_bias: 63 % of the OTA current after a 2 us ramp, less tau_bias | 1.456 us |
+| tau_bias | s | bias settling after a SPEED change | model_bias: 63 % after each SPEED step, the slower | 39.8 ns |
+| t_sample (optional) | s | CLK falling to the sampling instant | model_steps: P1E's fall after CLK's, at 50 % | 0.529 ns |
+| ron (table) | V to ohm | bootstrapped switch on-resistance against its input | model_switch: nine levels, 0.1 V across the switch in series with the flip switch | 22.16 to 22.78 ohm |
+| pedestal (table) | V to V | sampled differential value less the input, at DC | model_steps: Vout - Vx / beta at the read, 17 levels | 0.051 to 0.160 mV |
+| transfer (table) | V to V | OTA static transfer, differential X to differential output | model_transfer: DC sweep of X, common-mode loops closed at DC | A0 81.8 dB |
+| settle (table, optional) | V to V | held output less the static solution, at the read | model_steps, against the transfer table | -0.25 to 0.24 mV |
 
 The staircase of model_steps holds each level for one period and orders the levels so that each follows
 one of the other sign, as the samples of a tone near Nyquist do. Both tables it gives depend on that
@@ -654,17 +654,17 @@ reads both records, and held4096.txt stays in the run folder. At tt the command 
 
 ### Results
 
-From run 8, in which the model's parameters come from block benches at tt on the extracted sampler and
+From run 13, in which the model's parameters come from block benches at tt on the extracted sampler and
 the schematics of the other blocks, and sfdr_20m at tt runs in the same run:
 
 | figure | model | transistors |
 |---|---|---|
-| SFDR, 64 samples at 31/64 fs | 91.33 dB (bin 29) | 90.18 dB (sfdr_20m at tt) |
-| SNDR, 4096 samples with noise | 72.26 dB | |
-| SFDR, 4096 samples with noise | 91.11 dB | |
+| SFDR, 64 samples at 31/64 fs | 92.93 dB (bin 29) | 90.48 dB (sfdr_20m at tt) |
+| SNDR, 4096 samples with noise | 72.27 dB | |
+| SFDR, 4096 samples with noise | 92.63 dB | |
 
-The goal model_sfdr_error_db reads 1.15 dB against a bound of 3 dB. Before the OTA's last change (a
-higher stage-1 output common mode) it read 3.34 dB, after three recorded attempts ("Attempts on missed
+The goal model_sfdr_error_db reads 2.45 dB against a bound of 3 dB (1.15 dB in run 8, on the OTA before
+the stage-2 change). Before the OTA's change of run 8 (a higher stage-1 output common mode) it read 3.34 dB, after three recorded attempts ("Attempts on missed
 rows", section "Model agreement"). The transistors' figure depends on the integration tolerance of the
 sfdr_20m deck (reltol 1e-4). On that earlier circuit the deck gave 88.50 dB, 91.29 dB at 1e-5 and
 91.41 dB at 1e-6, within 0.4 dB of the model. The part that the model leaves out is a dependence of the
@@ -691,7 +691,7 @@ carries 2 Cs R0 a u^2 du/dt, and u^2 du/dt for u = (A/2) sin wt has a third harm
 The sampler is drawn by layout/sampler.tcl in Magic from the PDK's device generators: the two
 bootstrapped switches mirrored about the centre line, Cs_p and Cs_n as 0.5 pF MIM units in common
 centroid inside a ring of dummies, deep n-well around the bulk-switched devices, and the bottom-plate and
-flip switches beside the plates they serve. It is 282.8 by 147.1 um (41600 um2, from run 8).
+flip switches beside the plates they serve. It is 319.6 by 147.1 um (47001 um2, from run 13).
 
 ![sampler layout](layout.png)
 

@@ -466,7 +466,8 @@ Times from `signoff sim -j 1` of one bench at one corner on this machine, the sa
   power_up and speed_step rows lead the own rows, so their runs start right after the locked rows' runs,
   and sampler.toml runs beside boxhold.toml on two cores.
 - **The fault no_o1_short reran sfdr_20m at the five corners one after another** (a fault's run takes one
-  core), about 55 minutes after every other check had ended, in run 13. Fix: the fault aims at the own
+  core) after every other check had ended, and in run 13 it passed signoff's 60-minute limit for a fault,
+  so the faults check, and with it run 13, failed. Fix: the fault aims at the own
   row sfdr_20m_ss_cold (75 dB at ss_cold, the budget's target where it is met), one run, where the fault
   reads 21.95 dB (tools/spectrum.tcl on run 13's fault record at ss_cold) against 77.4 dB without it;
   at tt it reads 77.7 dB, which no row at tt catches.
