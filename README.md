@@ -193,20 +193,24 @@ the bootswitch before MP15 and M16 were widened): fwd_v 0.209 V (the precharge d
 ramp and 2 us after it, in 28 minutes; its PON reading failed at the run's last point, a measure since
 moved 1 ns earlier. The other four corners were not run, and it was not rerun on the present circuit.
 
-A 1 us supply dip to 1.5 V at 20 MS/s (`make supply-dip`, whole circuit at tt, on commit 0c9b2e4): the
-detector does not trip (PON's lowest 0.83 of VDD), every sample is within the hold-error and output-CM
-bounds from the second sample after the dip, the largest stress is 1.85 V, and the largest junction
-forward bias 0.304 V, on MPRE's drain at VDD over its well at ct as VDD returns in 50 ns. It was not
-rerun on the present circuit.
+A 1 us supply dip to 1.5 V at 20 MS/s (`make supply-dip`, whole circuit at tt, sampler extracted, on
+commit 83534ae, the present circuit): the detector does not trip (PON's lowest 0.83 of VDD), every sample
+is within the hold-error and output-CM bounds from the second sample after the dip (37 samples read after
+it), the largest stress is 1.848 V, and the largest junction forward bias 0.307 V, on MPRE's drain at VDD
+over its well at ct as VDD returns, 7 mV past the plan's 0.3 V junction budget, which no row holds (listed
+in signoff/pending). On commit 0c9b2e4 it read 0.304 V.
 
-The whole circuit from a 100 us supply ramp at tt (`make power-up-slow`) was run once, on the circuit
-before the OTA redesign and the drawn sampler (first-cut OTA, Cs 3 pF, sampler schematic): first_valid 0
-and max_v 1.832 V at 1.8 V, in about 44 minutes. It was not run again on the present circuit.
+The whole circuit from a 100 us supply ramp at tt (`make power-up-slow`), on commit 83534ae (the present
+circuit), sampler extracted: PON rises at 86.9 us, 13.1 us before the ramp's end; first_valid 0 (every
+sample valid from the ramp's end, 79 samples after it read), max_v 1.848 V and the largest junction
+forward bias 0.208 V (the precharge device MPRE), in about 110 minutes beside run 13 and run 14. An
+earlier run, on the circuit before the OTA redesign and the drawn sampler, gave first_valid 0 and max_v
+1.832 V.
 
-Rerunning these on the present circuit was started beside run 13 at the lowest scheduling priority: the
-cm-sweep, supply-dip and crossings runs were starved and stopped at signoff's 30-minute limit a run, the
-slow-ramp runs were stopped with them, and the crossings, started again beside run 14, were stopped to
-leave it its cores. None of the tables above is from the present circuit. POWER_UP_SLOW
+Rerunning the others on the present circuit was started beside run 13 at the lowest scheduling priority:
+the cm-sweep, supply-dip and crossings runs were starved and stopped at signoff's 30-minute limit a run,
+and the slow-ramp runs were stopped with them. supply-dip and the crossings ran again in run 14's last
+minutes. cm-sweep and slow-ramp were not rerun on the present circuit.
 
 History of runs. Run 8 was `signoff run --release` on both configurations on commit e1a63bb: boxhold ended
 SIGNOFF FAIL on the one open row power_up_fwd (0.356 V at ss_cold), sampler SIGNOFF PASS. Runs 9 and 10
@@ -215,14 +219,17 @@ Run 11 was `signoff run --release signoff/boxhold.toml` on commit fee3cb6, stopp
 with its faults and part of power_up, speed_step and cm_step not run, once power_up showed no figure at
 any corner: the detector releases PON after the deck's record started, and the deck then counted from the
 ramp's end. Run 12 was `.ci/run` on a fresh clone of 9b50210: its tests passed, and its boxhold run had
-not ended after 88 minutes; the project's CI stopped the last submitted commit, 9f0d8c7, at its 7200 s limit, in
-boxhold.toml's faults (Design failures, "CI time"). Run 13 was `signoff run --release` on both
+not ended after 88 minutes; the project's CI stopped the last submitted commit, 9f0d8c7, at its 7200 s
+limit, in boxhold.toml's faults (Design failures, "CI time"). Run 13 was `signoff run --release` on both
 configurations on commit 83534ae, with the step limits and the order of rows of that section, started
 together as `make check` starts them: sampler SIGNOFF PASS; boxhold SIGNOFF FAIL after 139 minutes, every
 row met and four of five faults caught, the fifth, no_o1_short, stopped at the 60-minute limit for a
 fault. Run 14 was `.ci/run` on a fresh clone of f7f86c1, the commit after it (the fault no_o1_short aimed
 at the own row sfdr_20m_ss_cold, one run in place of five, and power_up's run limit at an hour), with
-shared/ copied beside it read-only, CI=true, an empty HOME and no standard input: RUN14_RESULT.
+shared/ copied beside it read-only, CI=true, an empty HOME and no standard input: tests 98 passed, boxhold
+SIGNOFF PASS (spec 56 of 56 rows in 3950 s, faults 5 of 5 in 540 s), sampler SIGNOFF PASS, exit 0 after
+4504 s (75 minutes, against the 30-minute aim; signoff/pending says where the time goes). No `signoff run
+--release` was made on that commit; its whole run passed with no open item of either configuration.
 
 ## Layout of the project
 

@@ -471,3 +471,7 @@ Times from `signoff sim -j 1` of one bench at one corner on this machine, the sa
   row sfdr_20m_ss_cold (75 dB at ss_cold, the budget's target where it is met), one run, where the fault
   reads 21.95 dB (tools/spectrum.tcl on run 13's fault record at ss_cold) against 77.4 dB without it;
   at tt it reads 77.7 dB, which no row at tt catches.
+- **CI still takes 75 minutes against its 30-minute aim**: run 14, `.ci/run` on a fresh clone of f7f86c1,
+  exit 0 after 4504 s (the spec check 3950 s, the faults 540 s). Open: 615 run-minutes of whole-circuit
+  transients with eight runs side by side (run 13's run folders), power_up's eight runs of about 24
+  minutes the largest part.
