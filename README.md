@@ -142,39 +142,44 @@ One bench at one corner: `signoff sim signoff/boxhold.toml BENCH --corner CORNER
 These runs are make targets, outside CI, and each is recorded with the commit it ran on. A run on an
 older circuit says so.
 
-Crossings (`make crossings`, on commit e1a63bb, the circuit of run 8, before the power-on hold, the
-stage-2 change, the VCMX follower and VCM at 3/7 VDD; not rerun on the present circuit): each block's
-shortest bench at the corners that the ranges allow and the five leave out. ss_cold_hv is ss at -40 C
-and 1.9 V, ff_hot_lv is ff at 100 C and 1.7 V, ss_rc_low is ss at 100 C and 1.7 V with resistors and
+Crossings (`make crossings`, on commit 83534ae, the present circuit, run in run 14's last minutes): each
+block's shortest bench at the corners that the ranges allow and the five leave out. ss_cold_hv is ss at
+-40 C and 1.9 V, ff_hot_lv is ff at 100 C and 1.7 V, ss_rc_low is ss at 100 C and 1.7 V with resistors and
 capacitors low, ff_rc_high is ff at -40 C and 1.9 V with them high. The noise row runs at 100 C and the
-stress row at 1.9 V wherever it runs. Every row was met. The sampler was simulated from its extraction,
-the other blocks from their schematics. The power-on detector's bench at the four crossings (schematic,
-its own branch before it joined the macro) gave rising thresholds of 1.356 to 1.468 V and hysteresis of
-120 to 176 mV, every por row met; its table is in the datasheet.
+stress row at 1.9 V wherever it runs. The sampler was simulated from its extraction, the other blocks from
+their schematics. Every row was met but por_idd at ff_hot_lv (1.23 uA), whose 0.5 uA is a typical figure
+that boxhold.toml judges at tt alone; `signoff sim --corner` judges every row at the corner it names.
+hold_cm at ss_rc_low reads 18.4 mV against 20 mV, the thinnest margin of the table (14.0 mV on the circuit
+of run 8).
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| clk_edge | at most 0.3 | 0.2004 ns | 0.1806 ns | 0.2156 ns | 0.1605 ns |
-| nonoverlap_min | at least 0.3 | 0.5524 ns | 0.5958 ns | 0.7389 ns | 0.4628 ns |
-| nonoverlap_max | at most 1.5 | 0.5942 ns | 0.6781 ns | 0.8298 ns | 0.5013 ns |
-| p1e_lead | at least 0.3 | 1.04 ns | 1.262 ns | 1.618 ns | 0.8119 ns |
-| pm_diff | at least 60 | 72.72 deg | 74.91 deg | 73.19 deg | 79.18 deg |
-| pm_cm | at least 60 | 81.05 deg | 86.94 deg | 75.88 deg | 96.22 deg |
-| pm_cm1 | at least 60 | 81.05 deg | 86.94 deg | 75.88 deg | 96.22 deg |
-| pm_cm2 | at least 60 | 106.8 deg | 107.7 deg | 100.9 deg | 113.2 deg |
-| ugf_hold | at least 80 | 88.26 MHz | 130.5 MHz | 122.3 MHz | 115.4 MHz |
-| gm_diff | at least 10 | 19.6 dB | 14.44 dB | 15.33 dB | 16 dB |
+| clk_edge | at most 0.3 | 0.2007 ns | 0.1799 ns | 0.2154 ns | 0.161 ns |
+| nonoverlap_min | at least 0.3 | 0.5547 ns | 0.5981 ns | 0.7413 ns | 0.4645 ns |
+| nonoverlap_max | at most 1.5 | 0.5898 ns | 0.6704 ns | 0.8252 ns | 0.495 ns |
+| p1e_lead | at least 0.3 | 1.037 ns | 1.257 ns | 1.613 ns | 0.8097 ns |
+| pm_diff | at least 60 | 70.95 deg | 70.48 deg | 70.22 deg | 74.43 deg |
+| pm_cm | at least 60 | 77.27 deg | 82.96 deg | 70.2 deg | 93.63 deg |
+| pm_cm1 | at least 60 | 77.27 deg | 82.96 deg | 70.2 deg | 93.63 deg |
+| pm_cm2 | at least 60 | 109.2 deg | 111.9 deg | 105.2 deg | 115.3 deg |
+| ugf_hold | at least 80 | 88.38 MHz | 131.3 MHz | 124.3 MHz | 116.9 MHz |
+| gm_diff | at least 10 | 19.54 dB | 14.42 dB | 15.13 dB | 15.92 dB |
 | cm1_loop_sign | at least 1 | 1 | 1 | 1 | 1 |
-| noise | at most 150 | 134.9 uVrms | 146 uVrms | 145 uVrms | 142.4 uVrms |
-| startup |  | 1 | 1 | 1 | 1 |
-| stress | at most 2 | 1.954 V | 1.953 V | 1.955 V | 1.95 V |
-| fwd_bias | at most 0.3 | 0.1911 V | 0.2384 V | 0.2196 V | 0.208 V |
-| ron_boot | at most 45 | 18.21 ohm | 27.34 ohm | 33.31 ohm | 15.34 ohm |
-| ron_boot_spread | at most 5 | 1.567 % | 3.37 % | 3.245 % | 1.399 % |
+| noise | at most 150 | 134.8 uVrms | 146.6 uVrms | 146.1 uVrms | 142.1 uVrms |
+| startup | at least 0.95, at most 1.05 | 1 | 1 | 1 | 1 |
+| stress | at most 2 | 1.951 V | 1.948 V | 1.953 V | 1.944 V |
+| fwd_bias | at most 0.3 | 0.2051 V | 0.2514 V | 0.2339 V | 0.2208 V |
+| ron_boot | at most 45 | 18.41 ohm | 27.92 ohm | 34.01 ohm | 15.49 ohm |
+| ron_boot_spread | at most 5 | 1.652 % | 3.648 % | 3.437 % | 1.484 % |
 | ron_bp | at most 100 | 43.54 ohm | 63.73 ohm | 88.12 ohm | 31.63 ohm |
-| ron_flip | at most 150 | 77.54 ohm | 70.69 ohm | 102 ohm | 48.28 ohm |
-| hold_error | at most 10 | 5.178 mV | 5.396 mV | 6.303 mV | 4.756 mV |
-| hold_cm | at most 20 | 10.98 mV | 11.44 mV | 14 mV | 13.73 mV |
+| ron_flip | at most 150 | 77.34 ohm | 70.62 ohm | 101.7 ohm | 48.57 ohm |
+| hold_error | at most 10 | 3.71 mV | 3.727 mV | 4.33 mV | 3.335 mV |
+| hold_cm | at most 20 | 5.597 mV | 8.132 mV | 18.36 mV | 8.227 mV |
+| por_rise | at least 1.25, at most 1.6 | 1.434 V | 1.362 V | 1.468 V | 1.356 V |
+| por_hyst | at least 50 | 123.1 mV | 173.4 mV | 176 mV | 119.7 mV |
+| por_start_2u | at least 1 | 1 | 1 | 1 | 1 |
+| por_start_100u | at least 1 | 1 | 1 | 1 | 1 |
+| por_idd | at most 0.5 | 0.3038 uA | 1.233 uA | 0.2631 uA | 0.3584 uA |
 
 SFDR against the input common mode (`make cm-sweep`, sfdr_20m at tt on commit e1a63bb, the circuit of
 run 8; not rerun on the present circuit):
