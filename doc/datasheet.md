@@ -650,7 +650,7 @@ folder and runs the model twice. The first run is the record of sfdr_20m (31/64 
 4 warm-up and 64 held samples, read 1 ns before CLK rises, the input column at the sampling instant)
 without noise and prints sfdr64_db. The second
 is a 4096-point record at 1983/4096 fs with noise and prints sndr4096_db and sfdr4096_db. tools/spectrum.tcl
-reads both records, and held4096.txt stays in the run folder. At tt the command takes about 5 minutes.
+reads both records, and held4096.txt stays in the run folder. At tt the command takes about 10 minutes alone (15 beside the other runs of run 13).
 
 ### Results
 
