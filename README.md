@@ -142,15 +142,15 @@ One bench at one corner: `signoff sim signoff/boxhold.toml BENCH --corner CORNER
 These runs are make targets, outside CI, and each is recorded with the commit it ran on. A run on an
 older circuit says so.
 
-Crossings (`make crossings`, on commit 83534ae, the present circuit, run in run 14's last minutes): each
-block's shortest bench at the corners that the ranges allow and the five leave out. ss_cold_hv is ss at
--40 C and 1.9 V, ff_hot_lv is ff at 100 C and 1.7 V, ss_rc_low is ss at 100 C and 1.7 V with resistors and
-capacitors low, ff_rc_high is ff at -40 C and 1.9 V with them high. The noise row runs at 100 C and the
-stress row at 1.9 V wherever it runs. The sampler was simulated from its extraction, the other blocks from
-their schematics. Every row was met but por_idd at ff_hot_lv (1.23 uA), whose 0.5 uA is a typical figure
-that boxhold.toml judges at tt alone; `signoff sim --corner` judges every row at the corner it names.
-hold_cm at ss_rc_low reads 18.4 mV against 20 mV, the thinnest margin of the table (14.0 mV on the circuit
-of run 8).
+Crossings (`make crossings`, on commit 5ec9369, whose circuit and benches are those of 83534ae, run in run
+14's last minutes): each block's shortest bench at the corners that the ranges allow and the five leave
+out. ss_cold_hv is ss at -40 C and 1.9 V, ff_hot_lv is ff at 100 C and 1.7 V, ss_rc_low is ss at 100 C and
+1.7 V with resistors and capacitors low, ff_rc_high is ff at -40 C and 1.9 V with them high. The noise row
+runs at 100 C and the stress row at 1.9 V wherever it runs. The sampler was simulated from its extraction,
+the other blocks from their schematics. Every row was met but por_idd at ff_hot_lv (1.23 uA), whose 0.5 uA
+is a typical figure that boxhold.toml judges at tt alone; `signoff sim --corner` judges every row at the
+corner it names. hold_cm at ss_rc_low reads 18.4 mV against 20 mV, the thinnest margin of the table (14.0
+mV on the circuit of run 8).
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
@@ -199,11 +199,11 @@ ramp and 2 us after it, in 28 minutes; its PON reading failed at the run's last 
 moved 1 ns earlier. The other four corners were not run, and it was not rerun on the present circuit.
 
 A 1 us supply dip to 1.5 V at 20 MS/s (`make supply-dip`, whole circuit at tt, sampler extracted, on
-commit 83534ae, the present circuit): the detector does not trip (PON's lowest 0.83 of VDD), every sample
-is within the hold-error and output-CM bounds from the second sample after the dip (37 samples read after
-it), the largest stress is 1.848 V, and the largest junction forward bias 0.307 V, on MPRE's drain at VDD
-over its well at ct as VDD returns, 7 mV past the plan's 0.3 V junction budget, which no row holds (listed
-in signoff/pending). On commit 0c9b2e4 it read 0.304 V.
+commit 5ec9369, whose circuit and deck are those of 83534ae): the detector does not trip (PON's lowest
+0.83 of VDD), every sample is within the hold-error and output-CM bounds from the second sample after the
+dip (37 samples read after it), the largest stress is 1.848 V, and the largest junction forward bias 0.307
+V, on MPRE's drain at VDD over its well at ct as VDD returns, 7 mV past the plan's 0.3 V junction budget,
+which no row holds (listed in signoff/pending). On commit 0c9b2e4 it read 0.304 V.
 
 The whole circuit from a 100 us supply ramp at tt (`make power-up-slow`), on commit 83534ae (the present
 circuit), sampler extracted: PON rises at 86.9 us, 13.1 us before the ramp's end; first_valid 0 (every

@@ -449,22 +449,23 @@ Figures from `signoff sim` on the extracted sampler, the other blocks from their
 
 ## CI time
 
-Times from `signoff sim -j 1` of one bench at one corner on this machine, the sampler extracted.
+Times from `signoff sim -j 1` of one bench at one corner on this machine, the sampler extracted, unless
+a run is named.
 
 - **`.ci/run` ran past its 7200 s limit** in the faults of boxhold.toml, with sampler.toml not started.
   Cause: the whole-circuit transients held their step to 1/500 of a clock period (100 ps at 20 MS/s),
   about 11 ms a step for 277 MOSFETs, and the power_up bench had grown to 10 us (the ramp, up to 4 us for
   PON, 80 samples): 28 minutes a run, ten runs, queued behind every locked row's runs; in all about 760
   CPU-minutes. Fix: the step limit at 1/200 of a period in held_record.spi and stress.sp and 1/100 in
-  power_up.spi and speed_step.sp (tdiv), each checked against 1/500 at its binding corner: sfdr_20m at
-  ss_hot 74.10 against 74.08 dB, sfdr_5m at ss_cold 87.4 against 87.5 dB (run 12), offset equal to 0.001
-  mV on two samples, stress max_v equal to 0.1 uV and fwd_v within 0.11 mV at ff_cold 1.9 V, power_up at
-  ss_cold fwd_v 0.29304 V at 1/100, 0.29305 V at 1/200 and 0.293 V at 1/500 (run 12), first_valid 3 in
-  each, speed_step's settle figures within 2 uV at tt. A limit of 1/100 on the SFDR record gave 74.51 dB
-  at ss_hot, 0.4 dB high, so the records keep 1/200. The fast corners' power_up stress, already at 1.9 V,
-  is read from their own runs (own row power_up_stress_ff): eight power_up runs in place of ten. The
-  power_up and speed_step rows lead the own rows, so their runs start right after the locked rows' runs,
-  and sampler.toml runs beside boxhold.toml on two cores.
+  power_up.spi and speed_step.sp (tdiv), each checked against 1/500 at one corner: sfdr_20m at ss_hot
+  74.10 against 74.08 dB, sfdr_5m at ss_cold 87.4 against 87.5 dB (run 12), offset equal to 0.001 mV on
+  two samples, stress max_v equal to 0.1 uV and fwd_v within 0.11 mV at ff_cold 1.9 V, power_up at ss_cold
+  fwd_v 0.29304 V at 1/100, 0.29305 V at 1/200 and 0.293 V at 1/500 (run 12), first_valid 3 in each,
+  speed_step's settle figures within 2 uV at tt. A limit of 1/100 on the SFDR record gave 74.51 dB at
+  ss_hot, 0.4 dB high, so the records keep 1/200. The fast corners' power_up stress, already at 1.9 V, is
+  read from their own runs (own row power_up_stress_ff): eight power_up runs in place of ten. The power_up
+  and speed_step rows lead the own rows, so their runs start right after the locked rows' runs, and
+  sampler.toml runs beside boxhold.toml on two cores.
 - **The fault no_o1_short reran sfdr_20m at the five corners one after another** (a fault's run takes one
   core) after every other check had ended, and in run 13 it passed signoff's 60-minute limit for a fault,
   so the faults check, and with it run 13, failed. Fix: the fault aims at the own
@@ -475,3 +476,10 @@ Times from `signoff sim -j 1` of one bench at one corner on this machine, the sa
   exit 0 after 4504 s (the spec check 3950 s, the faults 540 s). Open: 615 run-minutes of whole-circuit
   transients with eight runs side by side (run 13's run folders), power_up's eight runs of about 24
   minutes the largest part.
+
+## Supply dip
+
+- **0.307 V of junction forward bias after a 1 us dip to 1.5 V** (`make supply-dip`, tt, whole circuit,
+  sampler extracted, on 5ec9369, the circuit of 83534ae), 7 mV past the plan's 0.3 V budget: MPRE's drain
+  at VDD over its well at ct as VDD returns in 50 ns (0.304 V on 0c9b2e4). Cause: not analysed yet. Open:
+  no row holds the dip; listed in signoff/pending.
