@@ -164,7 +164,8 @@ shows it answered. Figures for each row are in the README's results table.
        rise holds a stale sample, and READY stays high throughout.
      - medium
      - PON leaves the macro; the controller takes PON low as a reset, so READY falls at once and the count
-       after reset reloads from PON's rise.
+       after reset reloads from PON's rise. This holds only for a dip that trips the detector: a 1 us dip
+       to 1.0 V at tt leaves PON and READY high (datasheet, Open items).
      - the controller's bench with two detector trips (row ctl_failures) and the planted fault
        ctl_ignores_pon; supply_dip bench, a 1 us dip to 1.5 V at 20 MS/s at tt (``make supply-dip``,
        recorded)

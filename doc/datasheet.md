@@ -48,7 +48,7 @@ mode with the Miller capacitors reset.
 | INP, INN | input | 1.4 Vpp differential on VCM (within 50 mV), from 50 ohm |
 | OUTP, OUTN | output | the held sample, valid at the end of hold, for 1 pF a side |
 | VCM | output | 3/7 VDD, the common-mode reference for the input driver (11.2 kohm, 3.6 pF on chip) |
-| PON | output | power-on: low until VDD passes the detector's rising threshold (1.25 to 1.6 V), and again below its falling threshold; the clock phases run only while it is high |
+| PON | output | power-on: low until VDD passes the detector's rising threshold (1.25 to 1.6 V), and again once VDD stays below its falling threshold (1.19 to 1.31 V on a slow fall). A dip below it lasting about a microsecond can leave PON high. The clock phases run only while it is high |
 
 The controller's pins are in the section on boxhold_ctl below.
 
@@ -67,15 +67,16 @@ The controller's pins are in the section on boxhold_ctl below.
 | source resistance, each input | | 50 | | ohm |
 | load, each output | | 1 | | pF |
 
-At power-up the macro holds itself: PON stays low until VDD passes the detector's rising threshold
-(1.35 to 1.47 V over the corners), and while it is low the clock phases stay low and the bootstrapped
-switches are held in hold through PONB. The first phase after PON rises is P2, taken at a falling CLK
-edge, so the first track phase is whole. PON falls again below the falling threshold (1.19 to 1.31 V).
-PON goes to boxhold_ctl, where it acts as a reset. Reset must still be held until VDD is within range,
+At power-up the macro holds itself: PON stays low until VDD passes the detector's rising threshold (1.35
+to 1.47 V over the corners), and while it is low the clock phases stay low and the bootstrapped switches
+are held in hold through PONB. The first phase after PON rises is P2, taken at a falling CLK edge, so the
+first track phase is whole. PON falls again below the falling threshold (1.19 to 1.31 V) on a slow supply
+fall. A 1 us dip to 1.0 V at tt leaves PON high, so READY stays high on the wrong samples after it. PON
+goes to boxhold_ctl, where it acts as a reset. Reset must still be held until VDD is within range,
 because the detector releases below the minimum supply. The held output is valid from the count of
-samples after reset release and after every SPEED change that boxhold_ctl waits for. CLK must run at 5 MHz while SPEED
-changes. SPEED low with CLK above 5 MHz is the one unsafe state: the OTA then settles at a quarter of its
-bandwidth in a quarter of the time.
+samples after reset release and after every SPEED change that boxhold_ctl waits for. CLK must run at 5
+MHz while SPEED changes. SPEED low with CLK above 5 MHz is the one unsafe state: the OTA then settles at
+a quarter of its bandwidth in a quarter of the time.
 
 ## Electrical characteristics
 
@@ -411,22 +412,26 @@ about 0.6 V, where nothing conducts on a fast ramp.
 
 | corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | current, PON high (uA) |
 |---|---|---|---|---|
-| tt | 1.390 | 1.249 | 142 | 0.280 |
+| tt | 1.390 | 1.249 | 142 | 0.288 |
 | ss_cold | 1.433 | 1.311 | 122 | 0.177 |
 | ss_hot | 1.345 | 1.203 | 142 | 0.220 |
 | ff_cold | 1.422 | 1.284 | 138 | 0.381 |
 | ff_hot | 1.363 | 1.189 | 174 | 1.469 |
 
-The figures come from the por bench on the schematic in run 12, the same in run 13, with the
-thresholds read on a triangle of about 0.09 mV/us each way. The leakage of MP4, the low-Vt PONB
-pull-up widened to 2/0.35 so that the bootswitches' gate discharge comes early, sets the current at ff
-100 C. The four crossings of
-the ranges give 1.356 to 1.468 V rising. Ten fixed-seed mismatch samples at tt in a scratch copy of the
-deck gave a rising-threshold sigma of 11 mV. A supply dip to 1.5 V does not trip the detector, so
-READY stays high through it; the macro's samples recovered within two samples of the dip's end at tt
-(supply_dip bench, `make supply-dip`, on commit 0c9b2e4 with the detector's first cut). A dip to 0.9 V for 1 us leaves PON high through the dip, because
-the detector's nodes hold their charge when nothing conducts, and gives a 1.3 us PON low pulse on
-recovery (scratch deck, tt).
+The figures come from the por bench on the schematic, with the thresholds read on a triangle of about
+0.09 mV/us each way. The currents at tt (run 13) and ff_hot (run 12) are those of the present circuit,
+where the leakage of MP4, the low-Vt PONB pull-up at 2/0.35 so that the bootswitches' gate discharge
+comes early, sets the current at ff 100 C. The currents at ss_cold, ss_hot and ff_cold and every
+threshold were read on the detector of commit c6d6bab, whose MP4 was 0.42/1 and leaked less, so those
+currents read low. Run 13 gives the same extremes of the thresholds (1.345 to 1.433 V rising, 122 to 174
+mV of hysteresis). The four crossings of the ranges give 1.356 to 1.468 V rising. Ten fixed-seed mismatch
+samples at tt in a scratch copy of the deck gave a rising-threshold sigma of 11 mV. A supply dip to 1.5 V
+does not trip the detector, so READY stays high through it; the macro's samples recovered within two
+samples of the dip's end at tt (supply_dip bench, `make supply-dip`, on commit 0c9b2e4 with the
+detector's first cut). Below the falling threshold the detector trips only after microseconds, because it
+crosses near 50 nA with its nodes on MIM capacitors, so a dip of about a microsecond can leave PON high.
+A dip to 0.9 V for 1 us leaves PON high through the dip, because the detector's nodes hold their charge
+when nothing conducts, and gives a 1.3 us PON low pulse on recovery (scratch deck, tt).
 
 ## Controller
 
@@ -442,7 +447,7 @@ marks the held sample of that period as invalid.
 |---|---|---|
 | clk | input | CLK, the sample clock |
 | rst_n | input | reset, active low; asserted at once, released through two flip-flops on CLK. The system holds it low until VDD is within range |
-| pon | input | the macro's PON; low acts as rst_n low, so a supply that trips the detector clears READY at once and the count after reset starts from PON's rise |
+| pon | input | the macro's PON; low acts as rst_n low, so a supply that trips the detector clears READY at once (a dip shorter than the detector's response does not trip it, see Power-on detector) and the count after reset starts from PON's rise |
 | speed_req | input | 1 for 20 MS/s, 0 for 5 MS/s; asynchronous, taken through two flip-flops on CLK |
 | speed | output | drives the macro's SPEED pin; 1 in and after reset |
 | ready | output | high when the sample held in the present CLK period is valid; low in reset |
@@ -732,6 +737,8 @@ SFDR at 20 MS/s against the input common mode over the driver's allowed +-50 mV 
   faster hold would widen the loop at ff_hot, where the noise is 147.7 uVrms against 150.
 - The detector releases PON up to about 3.1 us after a 2 us supply ramp ends (ss_cold), because it
   crosses near 50 nA. A supply dip to 0.9 V for 1 us leaves PON high through the dip (scratch deck, tt).
+  A 1 us dip to 1.0 V at tt leaves PON and READY high while the samples after it are wrong (about 27
+  held samples off by more than 1 LSB of 10 bits, scratch deck of the whole circuit at 20 MS/s).
 - Output noise meets the specification's 150 uVrms at every corner, but not the plan's aim of 145 uVrms
   (worst in the table above).
 - The model leaves out a dependence of the sampled charge on the input's slope. Its SFDR agrees with the
