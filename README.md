@@ -235,6 +235,9 @@ shared/ copied beside it read-only, CI=true, an empty HOME and no standard input
 SIGNOFF PASS (spec 56 of 56 rows in 3950 s, faults 5 of 5 in 540 s), sampler SIGNOFF PASS, exit 0 after
 4504 s (75 minutes, against the 30-minute aim; signoff/pending says where the time goes). No `signoff run
 --release` was made on that commit; its whole run passed with no open item of either configuration.
+Run 15 was `.ci/run` on a fresh clone of bcb0617, whose circuit and benches are those of 83534ae, set up
+as run 14 and with nothing else running on this machine: tests 98 passed, boxhold SIGNOFF PASS (spec 56
+of 56 rows in 1351 s, faults 5 of 5 in 230 s), sampler SIGNOFF PASS, exit 0 after 1597 s.
 
 ## Layout of the project
 

@@ -412,26 +412,24 @@ about 0.6 V, where nothing conducts on a fast ramp.
 
 | corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | current, PON high (uA) |
 |---|---|---|---|---|
-| tt | 1.390 | 1.249 | 142 | 0.288 |
-| ss_cold | 1.433 | 1.311 | 122 | 0.177 |
-| ss_hot | 1.345 | 1.203 | 142 | 0.220 |
-| ff_cold | 1.422 | 1.284 | 138 | 0.381 |
-| ff_hot | 1.363 | 1.189 | 174 | 1.469 |
+| tt | 1.391 | 1.249 | 142 | 0.288 |
+| ss_cold | 1.433 | 1.312 | 122 | 0.177 |
+| ss_hot | 1.345 | 1.203 | 142 | 0.247 |
+| ff_cold | 1.422 | 1.284 | 138 | 0.383 |
+| ff_hot | 1.363 | 1.188 | 174 | 1.469 |
 
-The figures come from the por bench on the schematic, with the thresholds read on a triangle of about
-0.09 mV/us each way. The currents at tt (run 13) and ff_hot (run 12) are those of the present circuit,
-where the leakage of MP4, the low-Vt PONB pull-up at 2/0.35 so that the bootswitches' gate discharge
-comes early, sets the current at ff 100 C. The currents at ss_cold, ss_hot and ff_cold and every
-threshold were read on the detector of commit c6d6bab, whose MP4 was 0.42/1 and leaked less, so those
-currents read low. Run 13 gives the same extremes of the thresholds (1.345 to 1.433 V rising, 122 to 174
-mV of hysteresis). The four crossings of the ranges give 1.356 to 1.468 V rising. Ten fixed-seed mismatch
-samples at tt in a scratch copy of the deck gave a rising-threshold sigma of 11 mV. A supply dip to 1.5 V
-does not trip the detector, so READY stays high through it; the macro's samples recovered within two
-samples of the dip's end at tt (supply_dip bench, `make supply-dip`, on commit 0c9b2e4 with the
-detector's first cut). Below the falling threshold the detector trips only after microseconds, because it
-crosses near 50 nA with its nodes on MIM capacitors, so a dip of about a microsecond can leave PON high.
-A dip to 0.9 V for 1 us leaves PON high through the dip, because the detector's nodes hold their charge
-when nothing conducts, and gives a 1.3 us PON low pulse on recovery (scratch deck, tt).
+The figures come from the por bench on the schematic in run 15 (`.ci/run` on commit bcb0617, whose
+circuit is that of run 13), with the thresholds read on a triangle of about 0.09 mV/us each way. The
+leakage of MP4, the low-Vt PONB pull-up at 2/0.35 so that the bootswitches' gate discharge comes early,
+sets the current at ff 100 C. The four crossings of the ranges give 1.356 to 1.468 V rising. Ten
+fixed-seed mismatch samples at tt in a scratch copy of the deck gave a rising-threshold sigma of 11 mV. A
+supply dip to 1.5 V does not trip the detector, so READY stays high through it; the macro's samples
+recovered within two samples of the dip's end at tt (supply_dip bench, `make supply-dip`, on commit
+0c9b2e4 with the detector's first cut). Below the falling threshold the detector trips only after
+microseconds, because it crosses near 50 nA with its nodes on MIM capacitors, so a dip of about a
+microsecond can leave PON high. A dip to 0.9 V for 1 us leaves PON high through the dip, because the
+detector's nodes hold their charge when nothing conducts, and gives a 1.3 us PON low pulse on recovery
+(scratch deck, tt).
 
 ## Controller
 

@@ -472,10 +472,13 @@ a run is named.
   row sfdr_20m_ss_cold (75 dB at ss_cold, the budget's target where it is met), one run, where the fault
   reads 21.95 dB (tools/spectrum.tcl on run 13's fault record at ss_cold) against 77.4 dB without it;
   at tt it reads 77.7 dB, which no row at tt catches.
-- **CI still takes 75 minutes against its 30-minute aim**: run 14, `.ci/run` on a fresh clone of f7f86c1,
-  exit 0 after 4504 s (the spec check 3950 s, the faults 540 s). Open: 615 run-minutes of whole-circuit
-  transients with eight runs side by side (run 13's run folders), power_up's eight runs of about 24
-  minutes the largest part.
+- **CI took 75 minutes against its 30-minute aim**: run 14, `.ci/run` on a fresh clone of f7f86c1, exit 0
+  after 4504 s (the spec check 3950 s, the faults 540 s), beside the crossings and power-up-slow runs.
+  The whole-circuit transients are 615 run-minutes with eight runs side by side (run 13's run folders),
+  power_up's eight runs of about 24 minutes the largest part. Run 15, `.ci/run` on a fresh clone of
+  bcb0617 (the same circuit and benches) with nothing else running here, exited 0 after 1597 s (the spec
+  check 1351 s, the faults 230 s). Open: the project's CI took 3588 s on its last landing, on the commit
+  before bcb0617.
 
 ## Supply dip
 
@@ -493,5 +496,5 @@ a run is named.
   the short dip in its pin table, operating conditions, controller ports and Open items. Open in the
   circuit: no bench or row dips below the falling threshold.
 - **The detector table's currents at tt, ss_cold, ss_hot and ff_cold were those of the detector before MP4
-  was widened to 2/0.35**, while its text named run 12. Fix: tt takes run 13's 0.288 uA, and the text
-  says which circuit each current comes from.
+  was widened to 2/0.35**, while its text named run 12 (ss_hot 0.220 uA against 0.247 uA on the present
+  circuit). Fix: every figure of the table from the por bench in run 15.
