@@ -237,7 +237,11 @@ SIGNOFF PASS (spec 56 of 56 rows in 3950 s, faults 5 of 5 in 540 s), sampler SIG
 --release` was made on that commit; its whole run passed with no open item of either configuration.
 Run 15 was `.ci/run` on a fresh clone of bcb0617, whose circuit and benches are those of 83534ae, set up
 as run 14 and with nothing else running on this machine: tests 98 passed, boxhold SIGNOFF PASS (spec 56
-of 56 rows in 1351 s, faults 5 of 5 in 230 s), sampler SIGNOFF PASS, exit 0 after 1597 s.
+of 56 rows in 1351 s, faults 5 of 5 in 230 s), sampler SIGNOFF PASS, exit 0 after 1597 s. Run 16 was two
+scratch copies of the supply_dip deck on commit 7ce1a70 at tt (`signoff sim`, sampler extracted), one
+with VDD dipping to 1.0 V for 1 us with 0.2 us edges and one without the dip, each with a 1.4 Vpp tone at
+31/64 fs and its held record from the dip's start. It gives the short dip's figures in the datasheet's
+Open items. The copies are not kept.
 
 ## Layout of the project
 

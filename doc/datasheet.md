@@ -71,12 +71,12 @@ At power-up the macro holds itself: PON stays low until VDD passes the detector'
 to 1.47 V over the corners), and while it is low the clock phases stay low and the bootstrapped switches
 are held in hold through PONB. The first phase after PON rises is P2, taken at a falling CLK edge, so the
 first track phase is whole. PON falls again below the falling threshold (1.19 to 1.31 V) on a slow supply
-fall. A 1 us dip to 1.0 V at tt leaves PON high, so READY stays high on the wrong samples after it. PON
-goes to boxhold_ctl, where it acts as a reset. Reset must still be held until VDD is within range,
-because the detector releases below the minimum supply. The held output is valid from the count of
-samples after reset release and after every SPEED change that boxhold_ctl waits for. CLK must run at 5
-MHz while SPEED changes. SPEED low with CLK above 5 MHz is the one unsafe state: the OTA then settles at
-a quarter of its bandwidth in a quarter of the time.
+fall. A 1 us dip to 1.0 V at tt leaves PON high, so READY stays high on the samples held during the dip,
+which are wrong. PON goes to boxhold_ctl, where it acts as a reset. Reset must still be held until VDD is
+within range, because the detector releases below the minimum supply. The held output is valid from the
+count of samples after reset release and after every SPEED change that boxhold_ctl waits for. CLK must
+run at 5 MHz while SPEED changes. SPEED low with CLK above 5 MHz is the one unsafe state: the OTA then
+settles at a quarter of its bandwidth in a quarter of the time.
 
 ## Electrical characteristics
 
@@ -735,8 +735,10 @@ SFDR at 20 MS/s against the input common mode over the driver's allowed +-50 mV 
   faster hold would widen the loop at ff_hot, where the noise is 147.7 uVrms against 150.
 - The detector releases PON up to about 3.1 us after a 2 us supply ramp ends (ss_cold), because it
   crosses near 50 nA. A supply dip to 0.9 V for 1 us leaves PON high through the dip (scratch deck, tt).
-  A 1 us dip to 1.0 V at tt leaves PON and READY high while the samples after it are wrong (about 27
-  held samples off by more than 1 LSB of 10 bits, scratch deck of the whole circuit at 20 MS/s).
+  A 1 us dip to 1.0 V at tt, with 0.2 us edges, leaves PON within 8 mV of VDD and READY high, while 27 of
+  the 28 samples held from the dip's start to its end differ from the same record without the dip by up
+  to 0.71 V. From the first sample after the dip the held difference is within 0.5 mV of that record, and
+  the output common mode is 56 mV off on that first sample (run 16, sampler extracted).
 - Output noise meets the specification's 150 uVrms at every corner, but not the plan's aim of 145 uVrms
   (worst in the table above).
 - The model leaves out a dependence of the sampled charge on the input's slope. Its SFDR agrees with the

@@ -487,14 +487,15 @@ a run is named.
   at VDD over its well at ct as VDD returns in 50 ns (0.304 V on 0c9b2e4). Cause: not analysed yet. Open:
   no row holds the dip; listed in signoff/pending.
 - **The datasheet said that PON falls on any dip below the falling threshold** and that such a supply
-  clears READY at once. A 1 us dip to 1.0 V at tt (scratch deck of the whole circuit at 20 MS/s, with
-  0.2 us edges) left PON and READY high while about 27 held samples after it were off by more than 1 LSB
-  of 10 bits. Cause: the thresholds were read on a 0.09 mV/us triangle, and the detector, whose nodes sit
-  on MIM capacitors and which crosses near 50 nA, trips only after microseconds below its threshold (7.7
-  us for a dip to 1.2 V, Power-on detector above). The supply_dip bench dips to 1.5 V, above the
-  threshold, so it never showed this. Fix: the datasheet gives the thresholds for a slow fall and states
-  the short dip in its pin table, operating conditions, controller ports and Open items. Open in the
-  circuit: no bench or row dips below the falling threshold.
+  clears READY at once. A 1 us dip to 1.0 V at tt with 0.2 us edges (run 16, sampler extracted) left PON
+  within 8 mV of VDD, so READY stayed high, while 27 of the 28 samples held from the dip's start to its
+  end differed from the same record without the dip by 5.1 mV to 0.71 V, every one more than 1 LSB of 10
+  bits. Cause: the thresholds were read on a 0.09 mV/us triangle, and the detector, whose nodes sit on
+  MIM capacitors and which crosses near 50 nA, trips only after microseconds below its threshold (7.7 us
+  for a dip to 1.2 V, Power-on detector above). The supply_dip bench dips to 1.5 V, above the threshold,
+  so it never showed this. Fix: the datasheet gives the thresholds for a slow fall and states the short
+  dip in its pin table, operating conditions, controller ports and Open items. Open in the circuit: no
+  bench or row dips below the falling threshold.
 - **The detector table's currents at tt, ss_cold, ss_hot and ff_cold were those of the detector before MP4
   was widened to 2/0.35**, while its text named run 12 (ss_hot 0.220 uA against 0.247 uA on the present
   circuit). Fix: every figure of the table from the por bench in run 15.
